@@ -1,5 +1,5 @@
 # usage: klayout -b -r rules/wide_spacing.drc -rd input=FILE.gds [-rd top=CELL] [-rd report=FILE.lyrdb]
-# exit status: 0 clean, 1 markers, 2 unreadable layout or bad arguments
+# exit status: 0 clean, 1 markers, 2 bad layout or arguments, 3 internal error
 
 # rule, layer, GDS layer, width over, run over, spacing (um)
 RULES = [
@@ -19,6 +19,14 @@ RULES = [
 def abort_check(message)
   $stderr.puts("ERROR wide_spacing: #{message}")
   exit(2)
+end
+
+# An error in the deck itself exits with 3, because KLayout exits with 1, the marker status, on an
+# uncaught error.
+def internal_error(error)
+  place = (error.backtrace || []).first.to_s[/[^\/]+:\d+/] || "unknown line"
+  $stderr.puts("ERROR wide_spacing: internal error at #{place}: #{error.class}: #{error.message}")
+  exit(3)
 end
 
 # layout
@@ -42,10 +50,6 @@ top_cell = if $top.to_s.empty?
 else
   layout.cell($top.to_s) || abort_check("#{path}: no cell #{$top}")
 end
-
-source(top_cell)
-flat
-dbu = layout.dbu
 
 def segment_point_distance(point, a, b)
   dx = b.x - a.x
@@ -93,60 +97,83 @@ def facing(piece, other)
   [high - low, place, spacing]
 end
 
-# checks
-# Pairs come from the space check of the whole metal, so that the measurement sees real edges and
-# is shielded by metal in between. A pair is kept where the part of one edge that bounds a wide
-# line faces the other edge over more than the run.
-markers = []
-RULES.each do |rule, name, gds_layer, width, run, spacing|
-  metal = input(gds_layer, 0)
-  next if metal.is_empty?
+# check
+begin
+  source(top_cell)
+  flat
+  dbu = layout.dbu
 
-  # integers are database units in the DRC language
-  half = (width / 2.0 / dbu).round
-  wide = metal.sized(-half).sized(half)
-  next if wide.is_empty?
+  # metal layers
+  metals = RULES.map { |rule| rule[2] }.uniq.to_h { |gds_layer| [gds_layer, input(gds_layer, 0)] }
+  if metals.values.all?(&:is_empty?)
+    names = metals.keys.map { |gds_layer| "#{gds_layer}/0" }.join(", ")
+    abort_check("#{path}: none of the layers #{names} in cell #{top_cell.name}")
+  end
 
-  run_dbu = (run / dbu).round
-  pairs = metal.space((spacing / dbu).round, projection, projection_limits(run_dbu + 1, nil))
-  wide_edges = wide.edges.data
+  # checks
+  # Pairs come from the space check of the whole metal, so that the measurement sees real edges and
+  # is shielded by metal in between. A pair is kept where the part of one edge that bounds a wide
+  # line faces the other edge over more than the run.
+  markers = []
+  RULES.each do |rule, name, gds_layer, width, run, spacing|
+    metal = metals[gds_layer]
+    next if metal.is_empty?
 
-  found_here = []
-  pairs.data.each do |pair|
-    found = nil
-    [[pair.first, pair.second], [pair.second, pair.first]].each do |edge, other|
-      (RBA::Edges.new(edge) & wide_edges).each do |piece|
-        result = facing(piece, other)
-        next unless result && result[0] > run_dbu && result[2] < (spacing / dbu).round
-        found = result if found.nil? || result[2] < found[2]
+    # integers are database units in the DRC language
+    half = (width / 2.0 / dbu).round
+    wide = metal.sized(-half).sized(half)
+    next if wide.is_empty?
+
+    run_dbu = (run / dbu).round
+    pairs = metal.space((spacing / dbu).round, projection, projection_limits(run_dbu + 1, nil))
+    wide_edges = wide.edges.data
+
+    found_here = []
+    pairs.data.each do |pair|
+      found = nil
+      [[pair.first, pair.second], [pair.second, pair.first]].each do |edge, other|
+        (RBA::Edges.new(edge) & wide_edges).each do |piece|
+          result = facing(piece, other)
+          next unless result && result[0] > run_dbu && result[2] < (spacing / dbu).round
+          found = result if found.nil? || result[2] < found[2]
+        end
+        break if found
       end
-      break if found
+      found_here << [rule, name, found[1].x * dbu, found[1].y * dbu, found[2] * dbu] if found
     end
-    found_here << [rule, name, found[1].x * dbu, found[1].y * dbu, found[2] * dbu] if found
+    markers.concat(found_here.sort_by { |marker| [marker[2], marker[3]] })
   end
-  markers.concat(found_here.sort_by { |marker| [marker[2], marker[3]] })
-end
 
-# report
-markers.each do |rule, name, x, y, spacing|
-  puts(format("%s %s at (%.3f, %.3f) um: %.3f um", rule, name, x, y, spacing))
-end
-puts("wide_spacing markers: #{markers.size}")
+  # report file
+  unless $report.to_s.empty?
+    database = RBA::ReportDatabase.new("wide_spacing")
+    database.top_cell_name = top_cell.name
+    database.original_file = path
+    rdb_cell = database.create_cell(top_cell.name)
+    categories = {}
+    markers.each do |rule, name, x, y, spacing|
+      key = "#{rule} #{name}"
+      categories[key] ||= database.create_category(key)
+      item = database.create_item(rdb_cell.rdb_id, categories[key].rdb_id)
+      item.add_value(RBA::DBox.new(x - 0.05, y - 0.05, x + 0.05, y + 0.05))
+      item.add_value(format("%.3f um", spacing))
+    end
+    begin
+      database.save($report.to_s)
+    rescue RuntimeError => error
+      abort_check("report #{$report}: #{error.message}")
+    end
+  end
 
-unless $report.to_s.empty?
-  database = RBA::ReportDatabase.new("wide_spacing")
-  database.top_cell_name = top_cell.name
-  database.original_file = path
-  rdb_cell = database.create_cell(top_cell.name)
-  categories = {}
+  # print
   markers.each do |rule, name, x, y, spacing|
-    key = "#{rule} #{name}"
-    categories[key] ||= database.create_category(key)
-    item = database.create_item(rdb_cell.rdb_id, categories[key].rdb_id)
-    item.add_value(RBA::DBox.new(x - 0.05, y - 0.05, x + 0.05, y + 0.05))
-    item.add_value(format("%.3f um", spacing))
+    puts(format("%s %s at (%.3f, %.3f) um: %.3f um", rule, name, x, y, spacing))
   end
-  database.save($report.to_s)
-end
+  puts("wide_spacing markers: #{markers.size}")
 
-exit(markers.empty? ? 0 : 1)
+  exit(markers.empty? ? 0 : 1)
+rescue SystemExit, SignalException
+  raise
+rescue Exception => error
+  internal_error(error)
+end

@@ -216,6 +216,28 @@ def latchup_cases(sheet):
     return cases
 
 
+def no_tie_cases(sheet):
+    """N+ Activ in a layout without any contacted tie, each area marked at its centre."""
+    cases = []
+
+    # two areas of unequal size, the larger beside a P+ island without a contact
+    for name, width, height, island in (("lu_no_tie_small", 2.0, 0.78, False),
+                                        ("lu_no_tie_large", 30.0, 6.0, True)):
+        x = sheet.next_origin()
+        shape = sheet.box("Activ.drawing", x, 0.0, x + width, height)
+        if island:
+            sheet.box("Activ.drawing", x + 32.0, 0.0, x + 32.78, 0.78)
+            sheet.box("pSD.drawing", x + 31.97, -0.03, x + 32.81, 0.81)
+        cases.append(Case(name, "LU.b", "N+Activ", shape, math.inf))
+
+    # N+ Activ inside NWell stays outside the rule even without a tie
+    x = sheet.next_origin()
+    shape = sheet.box("Activ.drawing", x, 0.0, x + 2.0, 0.78)
+    sheet.box("NWell.drawing", x - 1.0, -1.0, x + 3.0, 1.78)
+    cases.append(Case("lu_no_tie_in_nwell", "LU.b", "N+Activ", shape))
+    return cases
+
+
 # files
 
 def draw(out_dir):
@@ -232,7 +254,13 @@ def draw(out_dir):
         clean = [case for case in cases if case.expected is None]
         copy_slots(sheet, clean, out / f"{name}_clean.gds")
         files[f"{name}_clean.gds"] = clean
+
+    sheet = Sheet("lu_b_no_tie")
+    files["lu_b_no_tie.gds"] = no_tie_cases(sheet)
+    sheet.write(out / "lu_b_no_tie.gds")
+
     write_broken(out)
+    write_partial(out)
     return files
 
 
@@ -261,8 +289,50 @@ def write_broken(out):
     empty.write(str(out / "no_cell.gds"))
 
 
+def write_partial(out):
+    """Layouts holding only some input layers, or none of them."""
+
+    # only layers that neither deck reads, two of them with the layer number of an input
+    sheet = Sheet("no_input")
+    sheet.box("GatPoly.drawing", 0.0, 0.0, 2.0, 0.5)
+    sheet.box("Activ.mask", 0.0, 1.0, 2.0, 1.5)
+    sheet.box("Metal1.pin", 0.0, 2.0, 2.0, 2.5)
+    sheet.box("TopMetal2.pin", 0.0, 3.0, 10.0, 13.0)
+    sheet.write(out / "no_input.gds")
+
+    # a contacted tie with its Activ left out, and a wide Metal2 line in the clear
+    sheet = Sheet("lu_b_no_activ")
+    sheet.box("pSD.drawing", -0.03, -0.03, TIE_UM + 0.03, TIE_UM + 0.03)
+    sheet.box("Cont.drawing", 0.31, 0.31, 0.47, 0.47)
+    sheet.box("Metal1.drawing", 0.24, 0.24, 0.54, 0.54)
+    sheet.box("NWell.drawing", 5.0, 0.0, 8.0, 3.0)
+    sheet.box("Metal2.drawing", 10.0, 0.0, 22.0, 12.0)
+    sheet.write(out / "lu_b_no_activ.gds")
+
+    # a tie whose Metal1 is drawn only as a pin, and TopMetal2 only as a pin
+    sheet = Sheet("wide_spacing_no_metal")
+    sheet.box("Activ.drawing", 0.0, 0.0, TIE_UM, TIE_UM)
+    sheet.box("pSD.drawing", -0.03, -0.03, TIE_UM + 0.03, TIE_UM + 0.03)
+    sheet.box("Cont.drawing", 0.31, 0.31, 0.47, 0.47)
+    sheet.box("Metal1.pin", 0.24, 0.24, 0.54, 0.54)
+    sheet.box("TopMetal2.pin", 5.0, 0.0, 15.0, 10.0)
+    sheet.write(out / "wide_spacing_no_metal.gds")
+
+    # two rows of ties beside a poly resistor with no N+ Activ, and two narrow Metal2 lines
+    # closer than the wide-line spacing
+    sheet = Sheet("lu_b_no_nplus")
+    for step in range(6):
+        tie(sheet, step * 4.0, 0.0)
+        tie(sheet, step * 4.0, 12.0)
+    sheet.box("GatPoly.drawing", 2.0, 5.0, 18.0, 7.0)
+    sheet.box("Metal2.drawing", 0.0, 20.0, 0.38, 40.0)
+    sheet.box("Metal2.drawing", 0.6, 20.0, 0.98, 40.0)
+    sheet.write(out / "lu_b_no_nplus.gds")
+
+
 if __name__ == "__main__":
     if len(sys.argv) != 2:
         sys.exit("usage: make_cases.py OUT_DIR")
     for file_name, file_cases in draw(sys.argv[1]).items():
         print(f"{file_name}: {len(file_cases)} cases")
+
