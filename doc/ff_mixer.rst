@@ -18,8 +18,10 @@ equal, while their fundamentals subtract only in part, because the quad with the
 current carries more IM3 for its fundamental. The ratios R_EB/R_EA and I_B/I_A are chosen with
 both quads, the coupling capacitors and the 50 ohm sources in one model, and the conversion gain
 is checked again with that choice. The 5 pF coupling capacitor blocks the tones' difference
-current (3.2 kohm at 10 MHz), which lowers the IIP3 of one quad by 3 to 7 dB against 1 uF in
-the study, so the capacitor belongs to the model as well.
+current (3.2 kohm at 10 MHz). In the study ``studies/quad_im3_sign.py``, 30 pairs of runs at
+equal R_E and bias put the IIP3 of one quad with 5 pF between 0.1 dB above and 10.3 dB below
+that with 1 uF. Without the two pairs at 3 mA whose IIP3 is only a bound, the loss is 0.5 to
+10.3 dB. It is greatest at 25 ohm at every bias, so the capacitor belongs to the model as well.
 
 Two tone levels
 ---------------

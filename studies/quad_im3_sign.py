@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from bout import spice  # noqa: E402
+from bout.analysis import quad  # noqa: E402
 from bout.measure import coherent_spectrum, iip3, read_wrdata, v_peak_open  # noqa: E402
 
 LO_HZ = 2.3e9
@@ -22,8 +23,13 @@ IM3_HZ = (100e6, 130e6)
 P_TONE_DBM = -20.0
 RESISTANCES = (25, 50, 100, 150, 200, 300)
 CAPACITORS = ("5p", "1u")
+FARADS = {"5p": 5e-12, "1u": 1e-6}
+LOAD_OHM = 470.0
 # current per emitter node (A) and LO peak per side (V); the first is the full sweep
 BIASES = ((1.5e-3, 0.2), (0.75e-3, 0.2), (3e-3, 0.2), (1.5e-3, 0.1), (1.5e-3, 0.35))
+# the row held to bout.analysis.quad, and the largest gain difference allowed (dB)
+HAND_CASE = (25, "1u", BIASES[0])
+HAND_LIMIT_DB = 1.0
 
 DECK = """
 .param re={re} cc={cc} itail={itail} vlo={vlo} vtone={vtone}
@@ -73,9 +79,40 @@ def run_case(case):
     # phase of the lower IM3 product against 2 phi(f1) - phi(f2) of the IF tones
     relative = spectrum.phase(IM3_HZ[0]) - (2 * spectrum.phase(IF_HZ[0]) - spectrum.phase(IF_HZ[1]))
     relative = (relative + 180) % 360 - 180
-    gain_db = 20 * math.log10(spectrum.amplitude(IF_HZ[0]) * 470 / vtone)
+    gain_db = 20 * math.log10(spectrum.amplitude(IF_HZ[0]) * LOAD_OHM / vtone)
     return {"re": re_ohm, "cc": capacitor, "itail": itail, "vlo": vlo, "iip3": result.value_dbm, "bound": result.bound,
             "im3_dbc": result.im3_dbc, "phase": relative, "gain_db": gain_db}
+
+
+def capacitor_losses(rows):
+    """Per bias, IIP3 with 1 uF less IIP3 with 5 pF at each R_E, with whether either was a bound."""
+    by_case = {(row["itail"], row["vlo"], row["re"], row["cc"]): row for row in rows}
+    losses = {}
+    for bias in BIASES:
+        for re_ohm in RESISTANCES:
+            small, large = (by_case[bias + (re_ohm, capacitor)] for capacitor in ("5p", "1u"))
+            losses.setdefault(bias, []).append(
+                (re_ohm, large["iip3"] - small["iip3"], small["bound"] or large["bound"]))
+    return losses
+
+
+def hand_check(rows):
+    """Simulated and hand-calculated gain (dB) of HAND_CASE."""
+    re_ohm, capacitor, (itail, vlo) = HAND_CASE
+    chosen = [row for row in rows if (row["re"], row["cc"], row["itail"], row["vlo"]) == (re_ohm, capacitor, itail, vlo)]
+    if len(chosen) != 1:
+        raise RuntimeError(f"{len(chosen)} rows for the hand case {HAND_CASE}")
+    hand = quad.conversion_gain_db(re_ohm, itail, FARADS[capacitor], RF_HZ[0], LOAD_OHM)
+    return chosen[0]["gain_db"], hand
+
+
+def hand_miss(rows):
+    """A message where HAND_CASE's simulated gain is more than HAND_LIMIT_DB from the hand value."""
+    simulated, hand = hand_check(rows)
+    if abs(simulated - hand) > HAND_LIMIT_DB:
+        return (f"gain of {HAND_CASE}: simulated {simulated:.2f} dB, hand {hand:.2f} dB, "
+                f"more than {HAND_LIMIT_DB:g} dB apart")
+    return ""
 
 
 def report(rows):
@@ -92,8 +129,9 @@ def report(rows):
         "source through R_E and a coupling capacitor of 5 pF or 1 uF. Two tones at 2.41 and 2.42 GHz,",
         f"{P_TONE_DBM:g} dBm available each from the 100 ohm differential source, one 200 ns window.",
         "The phase is that of the 100 MHz product against 2 phi(110 MHz) - phi(120 MHz) of the IF",
-        "tones, so 0 and 180 degrees mark the two signs of the third-order term. The gain is that of",
-        "the 110 MHz current into 470 ohm over the open-circuit tone voltage.",
+        "tones, so 0 and 180 degrees mark the two signs of the third-order term. The gain is the",
+        f"peak of the differential 110 MHz collector current times {LOAD_OHM:g} ohm over the peak",
+        "open-circuit differential voltage of one tone.",
         "",
         f"Full sweep at {BIASES[0][0] * 1e3:g} mA per emitter node and {BIASES[0][1]:g} V of LO per side:",
         "",
@@ -121,9 +159,48 @@ def report(rows):
             chosen = [row for row in rows if (row["itail"], row["vlo"], row["cc"]) == (itail, vlo, capacitor)]
             phases = [row["phase"] for row in chosen]
             intercepts = [row["iip3"] for row in chosen]
+            bounds = [str(row["re"]) for row in chosen if row["bound"]]
+            mark = f" (bound at {', '.join(bounds)} ohm)" if bounds else ""
             lines += [f"   * - {itail * 1e3:g}", f"     - {vlo:g}", f"     - {capacitor}",
                       f"     - {min(phases):.0f} to {max(phases):.0f}",
-                      f"     - {min(intercepts):.1f} to {max(intercepts):.1f}"]
+                      f"     - {min(intercepts):.1f} to {max(intercepts):.1f}{mark}"]
+
+    # coupling capacitor against IIP3
+    losses = capacitor_losses(rows)
+    every = [loss for pairs in losses.values() for _, loss, _ in pairs]
+    bounds = sum(bound for pairs in losses.values() for _, _, bound in pairs)
+    lines += ["", "IIP3 with 1 uF less IIP3 with 5 pF, each pair at equal R_E and bias:", "",
+              ".. list-table::", "   :header-rows: 1", "",
+              "   * - current per node (mA)", "     - LO per side (V)",
+              "     - least (dB)", "     - at R_E (ohm)", "     - greatest (dB)", "     - at R_E (ohm)"]
+    for (itail, vlo), pairs in losses.items():
+        least = min(pairs, key=lambda entry: entry[1])
+        greatest = max(pairs, key=lambda entry: entry[1])
+        marks = [" (bound)" if entry[2] else "" for entry in (least, greatest)]
+        lines += [f"   * - {itail * 1e3:g}", f"     - {vlo:g}",
+                  f"     - {least[1]:.1f}{marks[0]}", f"     - {least[0]}",
+                  f"     - {greatest[1]:.1f}{marks[1]}", f"     - {greatest[0]}"]
+    lines += ["", f"Over all {len(every)} pairs the difference runs from {min(every):.1f} to {max(every):.1f} dB."]
+    if bounds:
+        measured = [loss for pairs in losses.values() for _, loss, bound in pairs if not bound]
+        lines += [f"{bounds} of the pairs include an IIP3 that is only a bound, and without them the",
+                  f"difference runs from {min(measured):.1f} to {max(measured):.1f} dB."]
+
+    # hand calculation
+    simulated, hand = hand_check(rows)
+    re_ohm, capacitor, (itail, vlo) = HAND_CASE
+    lines += ["", "Hand calculation", "----------------", "",
+              "``bout.analysis.quad.conversion_gain_db`` takes each side's RF current as half the",
+              "open-circuit tone voltage over the 50 ohm source, R_E, the coupling capacitor, n V_T / I",
+              "and the ohmic emitter resistance of one npn13G2 (Nx = 4, kit model), and commutates it with",
+              "an ideal square-wave switch (2/pi) into the gain defined above. One row of the sweep is",
+              "compared with it, and the study exits with an error where the two differ by more than",
+              f"{HAND_LIMIT_DB:g} dB. The IM3, phase and IIP3 figures are not compared with any second calculation.",
+              "", ".. list-table::", "   :header-rows: 1", "",
+              "   * - R_E (ohm)", "     - C_c", "     - current per node (mA)", "     - LO per side (V)",
+              "     - simulated gain (dB)", "     - hand gain (dB)", "     - difference (dB)",
+              f"   * - {re_ohm}", f"     - {capacitor}", f"     - {itail * 1e3:g}", f"     - {vlo:g}",
+              f"     - {simulated:.2f}", f"     - {hand:.2f}", f"     - {simulated - hand:+.2f}"]
     return "\n".join(lines) + "\n"
 
 
@@ -141,6 +218,11 @@ def main(argv=None):
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(report(rows))
     print(out.read_text())
+
+    # the report is kept so that a miss can be read, but the run fails
+    miss = hand_miss(rows)
+    if miss:
+        sys.exit(miss)
 
 
 if __name__ == "__main__":
