@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from bout import spice
+from bout import kit, spice
 from bout.analysis import pair
 from conftest import ROOT
 
@@ -62,6 +62,48 @@ def test_npn_series_resistance_from_the_kit_model():
 def test_npn_model_missing(tmp_path):
     with pytest.raises(Exception, match="missing"):
         pair.npn13g2_ohmic(1, model=tmp_path / "absent.lib")
+
+
+# small model files laid out as the kit's sg13g2_hbt_mod.lib
+OHMIC_LINES = {
+    "re": "+ re = '7.13E+00*(4/Nx)**1*vbic_re'",
+    "rbx": "+ rbx = '6.93E+00*(4/Nx)**0.95*vbic_rbx'",
+    "rbi": "+ rbi = 10.0",
+    "nf": "+ nf = 1.018",
+}
+
+
+def model_file(tmp_path, subcircuit="npn13G2", lines=OHMIC_LINES, ends=True):
+    text = "\n".join([
+        "* small npn model",
+        f".subckt {subcircuit} c b e bn",
+        ".param Nx=1 dtemp=0",
+        f"Q{subcircuit} c b e s1 t {subcircuit}_vbic dtemp=dtemp m=1",
+        f".model {subcircuit}_vbic npn",
+        "+ level = 9",
+        *lines.values(),
+        *([".ends"] if ends else []),
+    ])
+    path = tmp_path / "hbt.lib"
+    path.write_text(text)
+    return path
+
+
+def test_npn_small_model_is_read(tmp_path):
+    ohmic = pair.npn13g2_ohmic(4, model=model_file(tmp_path))
+    assert ohmic == pytest.approx({"re": 7.13, "rb": 16.93, "nf": 1.018})
+
+
+@pytest.mark.parametrize("fault, match", [
+    ({"subcircuit": "npn13G2l"}, "no .subckt npn13G2"),
+    ({"lines": {name: line for name, line in OHMIC_LINES.items() if name != "re"}}, "no re"),
+    ({"lines": {**OHMIC_LINES, "re": "+ re = '7.13E+00*(4/Nx)**1*vbic_re*sqrt(Nx)'"}}, "unparsed re"),
+    ({"lines": {**OHMIC_LINES, "nf": "+ nf = 1.0 1.1"}}, "unparsed nf"),
+    ({"ends": False}, "no .ends"),
+], ids=["no subcircuit", "no re", "function in re", "two values in nf", "no ends"])
+def test_npn_model_faults_are_refused(tmp_path, fault, match):
+    with pytest.raises(kit.KitError, match=match):
+        pair.npn13g2_ohmic(4, model=model_file(tmp_path, **fault))
 
 
 # second simulation: the degenerated pair's bench against the closed form

@@ -13,17 +13,19 @@ def test_drawn_quad_is_common_centroid(quad_layouts, nx):
     assert centroid.findings(quad_layouts / f"ts_hbt_quad_nx{nx}.gds") == []
 
 
-@pytest.mark.parametrize("device, dx, dy", [
-    ("Q1", 2 * kit.GRID_UM, 0), ("Q3", -2 * kit.GRID_UM, 0),
-    ("Q2", 0, 2 * kit.GRID_UM), ("Q4", 0, -2 * kit.GRID_UM),
+# the line gives group B minus group A: a device of A moved up or right moves A by half as much
+@pytest.mark.parametrize("device, dx, dy, offset", [
+    ("Q1", 2 * kit.GRID_UM, 0, "-5.0"), ("Q3", -2 * kit.GRID_UM, 0, "-5.0"),
+    ("Q2", 0, 2 * kit.GRID_UM, "-5.0"), ("Q4", 0, -2 * kit.GRID_UM, "-5.0"),
+    ("Q1", -2 * kit.GRID_UM, 0, "5.0"), ("Q3", 2 * kit.GRID_UM, 0, "5.0"),
+    ("Q2", 0, -2 * kit.GRID_UM, "5.0"), ("Q4", 0, 2 * kit.GRID_UM, "5.0"),
 ])
-def test_device_moved_two_grid_steps_is_rejected(quad_layouts, tmp_path, device, dx, dy):
+def test_device_moved_two_grid_steps_is_rejected(quad_layouts, tmp_path, device, dx, dy, offset):
     moved = moved_copy(quad_layouts / "ts_hbt_quad_nx1.gds", tmp_path / "moved.gds", device, dx, dy)
     lines = centroid.findings(moved)
     assert len(lines) == 1
     axis = "x" if dx else "y"
-    assert f" in {axis} " in lines[0]
-    assert "5.0 nm" in lines[0]
+    assert f"centroid of group B lies {offset} nm from group A in {axis} " in lines[0]
 
 
 @pytest.mark.parametrize("device, dx, dy", [("Q1", kit.GRID_UM, 0), ("Q4", 0, kit.GRID_UM)])

@@ -95,6 +95,31 @@ def test_step_not_uniform():
         coherent_spectrum(time, values, TONES)
 
 
+# one inner time point moved by a fraction of the step changes two steps by that fraction
+@pytest.mark.parametrize("shift, uniform", [(0.9e-6, True), (1.1e-6, False)])
+def test_step_tolerance_edge(shift, uniform):
+    time, values = record([(110e6, 1.0, 0.0)])
+    time[5000] += shift * STEP
+    if uniform:
+        assert coherent_spectrum(time, values, TONES).amplitude(110e6) == pytest.approx(1.0, rel=1e-6)
+    else:
+        with pytest.raises(MeasureError, match="not uniform"):
+            coherent_spectrum(time, values, TONES)
+
+
+def test_tone_at_nyquist():
+    nyquist = 0.5 / STEP
+    time, values = record([(110e6, 1.0, 0.0)])
+    for frequency in (nyquist, nyquist + 1 / WINDOW):
+        with pytest.raises(MeasureError, match="Nyquist"):
+            coherent_spectrum(time, values, [frequency])
+    below = nyquist - 1 / WINDOW
+    spectrum = coherent_spectrum(*record([(below, 0.5, 0.0)]), [below])
+    assert spectrum.amplitude(below) == pytest.approx(0.5, rel=1e-6)
+    with pytest.raises(MeasureError, match="Nyquist"):
+        spectrum.amplitude(nyquist)
+
+
 def test_odd_floor_reads_odd_bins_only():
     components = [(110e6, 1.0, 0.0), (155e6, 1e-4, 0.0), (175e6, 1e-3, 0.0)]
     spectrum = coherent_spectrum(*record(components), TONES)
@@ -173,6 +198,14 @@ def test_two_levels_false_null():
     assert not result.agrees
 
 
+@pytest.mark.parametrize("values", [(10.0, 7.0), (7.0, 10.0)])
+def test_two_levels_both_bounds(values):
+    high, low = (IIP3Result(value, True, -60.0, -85.0) for value in values)
+    result = iip3_two_levels(high, low)
+    assert result.value_dbm == 7.0 and result.bound
+    assert result.spread_db == 0.0 and result.agrees
+
+
 def test_two_levels_with_a_bound():
     bound = IIP3Result(10.0, True, -60.0, -85.0)
     assert iip3_two_levels(bound, measured(9.5)).agrees
@@ -189,9 +222,10 @@ def test_choke_factor():
     assert choke_factor(10e6, 470.0, 10e-6) == pytest.approx(hand, rel=1e-12)
 
 
-def test_iip2_choke_correction():
-    plain = iip2(-20.0, (0.1, 0.12), 1e-4)
-    corrected = iip2(-20.0, (0.1, 0.12), 1e-4, im2_hz=10e6, load_ohm=470.0, choke_h=10e-6)
+@pytest.mark.parametrize("fundamentals", [(0.1, 0.12), (0.12, 0.1)])
+def test_iip2_choke_correction(fundamentals):
+    plain = iip2(-20.0, fundamentals, 1e-4)
+    corrected = iip2(-20.0, fundamentals, 1e-4, im2_hz=10e6, load_ohm=470.0, choke_h=10e-6)
     assert plain == pytest.approx(-20.0 + 60.0)
     assert plain - corrected == pytest.approx(1.94, abs=0.02)
 
@@ -234,6 +268,10 @@ def test_available_power():
         (" time  v(a)\n 0.0  1.0\n", "at least 2"),
         (" time  v(a)\n 0.0  1.0\n 0.0  2.0\n", "increasing"),
         (" time  v(a)  time  v(b)\n 0.0  1.0  0.0  1.0\n 1.0e-9  2.0  1.0e-9  2.0\n", "repeated"),
+        (" time  v(a)\n 0.0  1.0\n 1.0e-9  nan\n", "not finite"),
+        (" time  v(a)\n 0.0  inf\n 1.0e-9  2.0\n", "not finite"),
+        (" time  v(a)\n 0.0  1.0\n 1.0e-9  -Infinity\n", "not finite"),
+        (" time  v(a)\n 0.0  1.0\n NaN  2.0\n 2.0e-9  3.0\n", "not finite"),
     ],
 )
 def test_wrdata_rejects(tmp_path, text, match):

@@ -130,7 +130,10 @@ def npn13g2_ohmic(nx, model=None):
     start = text.find(".subckt npn13G2 ")
     if start < 0:
         raise kit.KitError(f"{path}: no .subckt npn13G2")
-    body = text[start:text.find(".ends", start)]
+    end = text.find(".ends", start)
+    if end < 0:
+        raise kit.KitError(f"{path}: npn13G2 has no .ends")
+    body = text[start:end]
     values = {}
     for name in ("re", "rbx", "rbi", "nf"):
         match = re.search(rf"^\+\s*{name}\s*=\s*'?([^'\n]+?)'?\s*$", body, re.MULTILINE)

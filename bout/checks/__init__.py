@@ -34,7 +34,29 @@ def read_record(gds):
         record = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise CheckError(f"intent unreadable: {path}: {error}") from error
+    if not isinstance(record, dict):
+        raise CheckError(f"{path}: not a JSON object")
     for key in ("cell", "ports", "intent"):
         if key not in record:
             raise CheckError(f"{path}: no {key}")
     return record
+
+
+def check_files(findings, paths):
+    """Print the findings of every layout, or an error line for one that can't be checked; returns the status."""
+    status = 0
+    for gds in paths:
+        try:
+            lines = findings(gds)
+        except Exception as error:
+            # one broken file must not hide the files after it
+            message = str(error) if isinstance(error, CheckError) else f"{type(error).__name__}: {error}"
+            print(f"error: {message}" if str(gds) in message else f"error: {gds}: {message}")
+            status = 1
+            continue
+        for line in lines:
+            print(line)
+        status |= bool(lines)
+        if not lines:
+            print(f"{gds}: no finding")
+    return status

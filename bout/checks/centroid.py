@@ -1,10 +1,11 @@
 """Matching check: groups share one centroid and mirrored devices lie symmetric about their axis."""
 
 import argparse
+import json
 import sys
 
 from bout import draw, kit
-from bout.checks import CheckError, read_layout, read_record
+from bout.checks import CheckError, check_files, read_layout, read_record
 from bout.primitives import DEVICE_PROPERTY
 
 # the part of each device that sets its value: emitter windows and resistor bodies
@@ -64,12 +65,53 @@ def _off(difference, tolerance):
     return abs(difference) >= tolerance - 1e-9
 
 
+def _entries(gds, intent, key, fields):
+    entries = intent.get(key, [])
+    if not isinstance(entries, list):
+        raise CheckError(f"{gds}: intent {key} is not a list")
+    for index, entry in enumerate(entries):
+        if not isinstance(entry, dict):
+            raise CheckError(f"{gds}: intent {key}[{index}] is not an object")
+        for field in fields:
+            if not isinstance(entry.get(field), str):
+                raise CheckError(f"{gds}: intent {key}[{index}] has no {field}")
+    return entries
+
+
+def read_intent(gds):
+    """The matching part of the intent, with every entry the check reads present."""
+    intent = read_record(gds)["intent"]
+    if not isinstance(intent, dict):
+        raise CheckError(f"{gds}: intent is {json.dumps(intent)}, not an object")
+    if "matched" not in intent and "mirrored" not in intent:
+        raise CheckError(f"{gds}: the intent names no matched or mirrored devices")
+    matched = _entries(gds, intent, "matched", ("name", "group"))
+    for key in ("devices", "resistors"):
+        _entries(gds, intent, key, ("name",))
+
+    mirrored = intent.get("mirrored")
+    if mirrored is not None:
+        if not isinstance(mirrored, dict) or not isinstance(mirrored.get("pairs"), list):
+            raise CheckError(f"{gds}: intent mirrored has no list of pairs")
+        axis = mirrored.get("axis_um")
+        if isinstance(axis, bool) or not isinstance(axis, (int, float)):
+            raise CheckError(f"{gds}: intent mirrored has no axis_um")
+        for pair in mirrored["pairs"]:
+            if not (isinstance(pair, list) and len(pair) == 2 and all(isinstance(name, str) for name in pair)):
+                raise CheckError(f"{gds}: mirrored pair {json.dumps(pair)} is not two device names")
+        if not mirrored["pairs"]:
+            raise CheckError(f"{gds}: intent mirrored names no pairs")
+
+    # an empty intent would pass every layout, so it is refused
+    if not matched and mirrored is None:
+        raise CheckError(f"{gds}: nothing to match, the intent has an empty matched list and no mirrored pairs")
+    return intent
+
+
 def findings(gds, tolerance=kit.GRID_UM):
     """One line per group or mirrored pair that lies a grid step or more off."""
     layout, top = read_layout(gds)
-    intent = read_record(gds)["intent"]
-    if "matched" not in intent and "mirrored" not in intent:
-        raise CheckError(f"{gds}: the intent names no matched or mirrored devices")
+    intent = read_intent(gds)
     centroids = device_centroids(layout, top)
     known = {device["name"] for key in ("matched", "devices", "resistors") for device in intent.get(key, [])}
     known.update(name for pair in intent.get("mirrored", {}).get("pairs", []) for name in pair)
@@ -77,8 +119,6 @@ def findings(gds, tolerance=kit.GRID_UM):
     if extra:
         raise CheckError(f"devices not in the intent: {', '.join(sorted(extra))}")
     lines = []
-    if not intent.get("matched") and not intent.get("mirrored"):
-        return lines
 
     # common centroid
     for groups in group_centroids(centroids, intent.get("matched", [])).values():
@@ -110,21 +150,7 @@ def findings(gds, tolerance=kit.GRID_UM):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds", nargs="+")
-    arguments = parser.parse_args(argv)
-    status = 0
-    for gds in arguments.gds:
-        try:
-            lines = findings(gds)
-        except CheckError as error:
-            print(f"error: {error}")
-            status = 1
-            continue
-        for line in lines:
-            print(line)
-        status |= bool(lines)
-        if not lines:
-            print(f"{gds}: no finding")
-    return status
+    return check_files(findings, parser.parse_args(argv).gds)
 
 
 if __name__ == "__main__":
