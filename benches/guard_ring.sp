@@ -11,7 +11,7 @@ Vdd vdd 0 {vdd}
 .control
 op
 let vbe_w0p6_mv = 1000*(v(b6) - v(e6))
-let vbe_difference_mv = 1000*(v(e12) - v(e6))
+let vbe_difference_mv = 1000*((v(b12) - v(e12)) - (v(b6) - v(e6)))
 print vbe_w0p6_mv vbe_difference_mv
 .endc
 .end

@@ -2,6 +2,7 @@
 
 import os
 import subprocess
+import tempfile
 
 import klayout.db as db
 
@@ -44,8 +45,10 @@ def run_klayout(script, variables=None, kit_name=kit.KIT, cwd=None):
     command = ["klayout", "-zz", "-r", str(script)]
     for key, value in (variables or {}).items():
         command += ["-rd", f"{key}={value}"]
-    result = subprocess.run(command, env=klayout_environment(kit_name), cwd=cwd,
-                            capture_output=True, text=True)
+    # the kit's PCell library keeps fixed file names in TMPDIR, which parallel runs would share
+    with tempfile.TemporaryDirectory() as scratch:
+        environment = dict(klayout_environment(kit_name), TMPDIR=scratch)
+        result = subprocess.run(command, env=environment, cwd=cwd, capture_output=True, text=True)
     if result.returncode != 0:
         raise PCellError(f"klayout failed on {script}:\n{result.stdout}\n{result.stderr}")
     return result
