@@ -17,23 +17,32 @@ CONFIGS := signoff/primitives.toml
 # bash's time counts the CPU of every process that signoff waits for
 export TIMEFORMAT := signoff CPU time: %U s user, %S s system, %R s wall
 
-.PHONY: all layouts signoff test pytest check-centroid clean study-quad-im3
+.PHONY: all layouts signoff test pytest check-centroid check-rings clean study-quad-im3
 .DELETE_ON_ERROR:
 
 all: signoff
 
 layouts: $(GDS)
 
+# the kit's PCell library writes its preprocessed modules under fixed names in TMPDIR and deletes
+# them, so two drawings started together can lose each other's file: each run gets its own TMPDIR
 build/gds/%.gds: layout/%.py $(SOURCES)
 	@mkdir -p $(@D)
-	KLAYOUT_PATH=$(KIT)/libs.tech/klayout $(KLAYOUT) -zz -r $<
+	scratch=$$(mktemp -d) && KLAYOUT_PATH=$(KIT)/libs.tech/klayout TMPDIR=$$scratch $(KLAYOUT) -zz -r $<; \
+		status=$$?; rm -rf $$scratch; exit $$status
 
 # the kit's init file is copied beside the decks at run time, never committed
-benches/.spiceinit: $(KIT)/libs.tech/ngspice/.spiceinit
-	cp $< $@
+benches/.spiceinit: $(KIT)/libs.tech/ngspice/.spiceinit bout/spice.py
+	$(PYTHON) -m bout.spice spiceinit $@
 
+# the ring structures hold one device and the routes no matched devices, so nothing to match
+UNMATCHED := ts_guard_ring_w0p6 ts_guard_ring_w1p2 ts_shielded_route_m3_l50 ts_shielded_route_m3_l200_bend \
+	ts_bare_route_m3_l50
 check-centroid: layouts
-	$(PYTHON) -m bout.checks.centroid $(GDS)
+	$(PYTHON) -m bout.checks.centroid $(filter-out $(UNMATCHED:%=build/gds/%.gds),$(GDS))
+
+check-rings: layouts
+	$(PYTHON) -m bout.checks.rings $(GDS)
 
 signoff: layouts built-netlists benches/.spiceinit
 	@for config in $(CONFIGS); do \
@@ -44,7 +53,7 @@ signoff: layouts built-netlists benches/.spiceinit
 pytest: layouts
 	$(PYTHON) -m pytest -q tests
 
-test: pytest check-centroid check-rules signoff
+test: pytest check-centroid check-rings check-rules signoff
 
 clean:
 	rm -rf build benches/.spiceinit

@@ -4,11 +4,12 @@ import klayout.db as db
 
 from bout import draw, pcells, structure
 from bout.primitives import Primitive, named_instance, port
-from bout.primitives.current_mirror import current_mirror
+from bout.primitives.current_mirror import WIRE, current_mirror
 from bout.primitives.degenerated_pair import degenerated_pair
 from bout.primitives.guard_ring import guard_ring
 from bout.primitives.hbt_quad import hbt_quad, npn_pins
-from bout.primitives.resistor_array import resistor_array
+from bout.primitives.resistor_array import STRAP_WIDTH, pad_column, resistor_array, terminals
+from bout.primitives.shielded_route import LEAD, end_box, lateral_offsets, offset_path, shielded_route, track
 
 
 def _frame(name, build, tie_net="SUB", ties=True):
@@ -29,7 +30,7 @@ def _frame(name, build, tie_net="SUB", ties=True):
         if item["net"] == tie_net:
             structure.drop_to_strap(layout, top, item, draw.box(*tie["box"]))
     ports += structure.label_ports(layout, top, [tie])
-    return layout, top, ports, {**primitive.intent, "ring": ring.intent}
+    return layout, top, ports, {**primitive.intent, "tie_net": tie_net, "rings": [ring.intent]}
 
 
 def _write(name, build, out, tie_net="SUB", ties=True):
@@ -66,6 +67,74 @@ def guard_ring_structure(name, width, clearance=1.0, out=None):
         cell.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans()))
         pins = npn_pins(layout, device)
         ports = [port(net, layer, pins[net]) for net, layer in (("C", "Metal1"), ("B", "Metal1"), ("E", "Metal2"))]
-        return Primitive(cell, ports + ring.ports, {**ring.intent, "devices": [{"name": "Q1"}]})
+        intent = {"primitive": "guard_ring", "cell": cell.name, "devices": [{"name": "Q1"}],
+                  "matched": [], "guard_ring": ["Q1"], "tie_net": "GND", "rings": [ring.intent], "shields": []}
+        return Primitive(cell, ports + ring.ports, intent)
 
     return _write(name, build, out, tie_net="GND", ties=False)
+
+
+TERMINATION = ("rsil", 1.0, 6.0)
+AGGRESSOR_SPACE = 1.0
+
+
+def shielded_route_structure(name, path, shielded=True, metal="Metal3", width=1.0, space=1.0,
+                             shield_space=1.0, shield_width=1.0, via_pitch=5.0, out=None):
+    """RFP and RFN along path with an aggressor (AGG) on the right, each ending in a rsil unit to GND.
+
+    The terminations hang below the far end, so the path must end running down (-y).
+    """
+    def build(layout):
+        route = shielded_route(layout, path, metal=metal, width=width, space=space, shield_space=shield_space,
+                               shield_width=shield_width, via_pitch=via_pitch, shielded=shielded)
+        cell = layout.create_cell(f"{route.cell.name}_terminated")
+        cell.insert(db.CellInstArray(route.cell.cell_index(), db.Trans()))
+        points = [(draw.dbu(x), draw.dbu(y)) for x, y in path]
+        if points[-1][0] != points[-2][0] or points[-1][1] >= points[-2][1]:
+            raise ValueError("the path must end running down, towards the terminations")
+        w, lead = draw.dbu(width), draw.dbu(LEAD)
+        signal, shield, outer = lateral_offsets(width, space, shield_space, shield_width)
+        aggressor = -(outer + draw.dbu(AGGRESSOR_SPACE) + w // 2)
+        line = offset_path(points, aggressor, lead)
+        cell.shapes(draw.layer_index(layout, metal)).insert(track(line, w))
+
+        # one rsil unit under the far end of each line, its top pad joined to the line's end
+        kind, unit_w, unit_l = TERMINATION
+        unit = pcells.place(layout, kind, w=f"{unit_w}u", l=f"{unit_l}u", b="0")
+        bottom_pad, top_pad = terminals(layout, unit)
+        end_y = points[-1][1] - lead
+        columns = {"RFP": signal, "RFN": -signal, "AGG": aggressor}
+        units = []
+        for net, offset in columns.items():
+            # travelling down, the left of travel lies at +x
+            x = points[-1][0] + offset
+            origin = db.Point(x - top_pad.center().x, end_y - draw.dbu(0.5) - top_pad.top)
+            named_instance(layout, cell, unit, origin.x, origin.y, f"RT{net[-1]}" if net != "AGG" else "RTA")
+            pad_column(layout, cell, top_pad.moved(origin.x, origin.y),
+                       db.Box(x - w // 2, end_y, x + w // 2, end_y + w), x, draw.dbu(STRAP_WIDTH))
+            units.append(bottom_pad.moved(origin.x, origin.y))
+
+        # GND bar under the bottom pads, with the side shields carried down onto it
+        wire = draw.dbu(WIRE)
+        reach = [points[-1][0] + offset for offset in columns.values()]
+        if shielded:
+            reach += [points[-1][0] - shield, points[-1][0] + shield]
+        half = max(w, draw.dbu(shield_width)) // 2
+        bar = db.Box(min(reach) - half, units[0].bottom - wire, max(reach) + half, units[0].top)
+        draw.rect(layout, cell, "Metal1", bar)
+        if shielded:
+            sw = draw.dbu(shield_width)
+            for x in (points[-1][0] - shield, points[-1][0] + shield):
+                draw.rect(layout, cell, metal, db.Box(x - sw // 2, bar.bottom, x + sw // 2, points[-1][1]))
+                draw.via_stack(layout, cell, db.Box(x - sw // 2, bar.bottom, x + sw // 2, bar.top), "Metal1", metal)
+
+        ports = [item for item in route.ports if item["name"] in ("RFP.start", "RFN.start")]
+        ports = [{**item, "name": item["net"]} for item in ports]
+        ports.append(port("AGG", metal, end_box(line, w, at_start=True)))
+        ports.append(port("GND", "Metal1", bar))
+        names = ["RTP", "RTN", "RTA"]
+        intent = {**route.intent, "devices": [{"name": item} for item in names], "guard_ring": names,
+                  "aggressor": {"net": "AGG", "offset_um": draw.um(aggressor)}}
+        return Primitive(cell, ports, intent)
+
+    return _write(name, build, out, tie_net="GND")

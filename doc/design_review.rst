@@ -68,8 +68,10 @@ fix. A row marked open names the step of the plan that will cover it.
      - high
      - Counts sized to about 64 CPU-minutes, one tone level per run in CI, 200 ns windows and
        40 CPU-seconds per extracted tone run as the target. Runs are shortened before counts.
-     - Partly. ``make signoff`` prints the CPU time of each signoff run, and CI prints it. The
-       bench timings come with the mixer benches (release 0.2).
+     - Partly. ``make signoff`` prints the CPU time of each signoff run, and CI prints it. Every
+       ``.spiceinit`` the project writes ends in ``set num_threads=1`` (``bout.spice``), which
+       ``tests/test_spice.py`` reads back from a run. The bench timings come with the mixer
+       benches (release 0.2).
    * - R7
      - The planted IIP3 faults might not fail the row. Doubling R_EA can move quad A toward its
        own null, and with equal currents the bias swap changes nothing.
@@ -113,7 +115,8 @@ that follow from them are written in ``doc/ff_mixer.rst``.
      - high
      - Every corner is run at two levels 3 dB apart, the lower IIP3 is reported and a spread
        over 1 dB fails.
-     - ``bout.measure.iip3_two_levels`` and its tests, which include this example. The
+     - ``bout.measure.iip3_two_levels`` and its tests, which include this example and two
+       bounds given in both orders. The
        degenerated pair's bench uses it, with a spread row at every corner. The mixer's tone
        bench is open, ``mixer:review:two_level_iip3``.
    * - S3
@@ -122,5 +125,6 @@ that follow from them are written in ``doc/ff_mixer.rst``.
        change. A sample with a true 38.5 dBm reads 40.4 dBm and passes the 40 dBm row.
      - medium
      - The IM2 amplitude is scaled by the magnitude of 1 + R/(j 2 pi f L) before IIP2.
-     - ``bout.measure.iip2`` and its tests, including the 38.5 dBm sample. The mixer's tone
+     - ``bout.measure.iip2`` and its tests, including the 38.5 dBm sample and the two
+       fundamentals in both orders. The mixer's tone
        bench is open, ``mixer:review:iip2_choke``.

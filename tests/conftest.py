@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import re
 import shutil
@@ -15,6 +16,15 @@ from bout.checks import read_layout, read_record  # noqa: E402
 from bout.primitives import DEVICE_PROPERTY  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
+
+
+def load_cases(folder):
+    """The drawing script tests/cases/FOLDER/make_cases.py as a module."""
+    path = CASES / folder / "make_cases.py"
+    spec = importlib.util.spec_from_file_location(f"make_{folder}_cases", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def draw_structure(script, out_dir):
@@ -58,6 +68,12 @@ def ring_layouts(tmp_path_factory):
     return _drawn(tmp_path_factory, "ring", [f"ts_guard_ring_w{width}.py" for width in ("0p6", "1p2")])
 
 
+@pytest.fixture(scope="session")
+def route_layouts(tmp_path_factory):
+    return _drawn(tmp_path_factory, "route", ["ts_shielded_route_m3_l50.py", "ts_shielded_route_m3_l200_bend.py",
+                                              "ts_bare_route_m3_l50.py"])
+
+
 def moved_copy(source, target, device, dx_um, dy_um):
     """The same structure with one device shifted, for the matching check to judge."""
     layout, _ = read_layout(source)
@@ -69,6 +85,13 @@ def moved_copy(source, target, device, dx_um, dy_um):
                 shutil.copy(Path(source).with_suffix(".json"), Path(target).with_suffix(".json"))
                 return target
     raise AssertionError(f"no instance named {device}")
+
+
+def flat(gds, name):
+    """Merged drawing shapes of one layer over the whole hierarchy; empty where the layer is absent."""
+    layout, top = read_layout(gds)
+    index = layout.find_layer(*kit.layer(f"{name}.drawing"))
+    return db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).merged()
 
 
 def schematic_ports(cell):

@@ -1,16 +1,10 @@
 import klayout.db as db
 import pytest
 
-from bout import draw, kit
-from bout.checks import read_layout, read_record
+from bout import draw
+from bout.checks import read_record
 from bout.primitives.guard_ring import CONT_ENCLOSURE, CONT_SPACE, guard_ring
-from conftest import assert_ports_labelled
-
-
-def flat(gds, name):
-    layout, top = read_layout(gds)
-    index = layout.find_layer(*kit.layer(f"{name}.drawing"))
-    return db.Region(top.begin_shapes_rec(index)).merged()
+from conftest import assert_ports_labelled, flat
 
 
 @pytest.mark.parametrize("width", ["0p6", "1p2"])
@@ -21,7 +15,7 @@ def test_ring_ports_on_metal_and_labelled(ring_layouts, width):
 @pytest.mark.parametrize("width, microns", [("0p6", 0.6), ("1p2", 1.2)])
 def test_ring_is_closed_and_encloses_the_device(ring_layouts, width, microns):
     gds = ring_layouts / f"ts_guard_ring_w{width}.gds"
-    intent = read_record(gds)["intent"]
+    intent = read_record(gds)["intent"]["rings"][0]
     active = flat(gds, "Activ")
     # the npn13G2 PCell draws an Activ frame of its own inside the ring
     ring = sorted((polygon for polygon in active.each() if polygon.holes() == 1),
@@ -61,7 +55,26 @@ def test_ring_too_narrow_for_a_contact_is_refused():
         guard_ring(None, db.Box(0, 0, 1000, 1000), width=0.25)
 
 
-def test_ring_alone_has_nothing_to_match(ring_layouts):
-    from bout.checks import centroid
+@pytest.mark.parametrize("width", ["0p6", "1p2"])
+def test_ring_alone_has_nothing_to_match(ring_layouts, width):
+    from bout.checks import CheckError, centroid
 
-    assert centroid.findings(ring_layouts / "ts_guard_ring_w0p6.gds") == []
+    with pytest.raises(CheckError, match="nothing to match"):
+        centroid.findings(ring_layouts / f"ts_guard_ring_w{width}.gds")
+
+
+def test_bench_difference_takes_the_wide_ring_first(tmp_path):
+    """V_BE(1.2 um) - V_BE(0.6 um), as the row's about says: twice the current in the wide ring reads positive.
+
+    Doubling the current adds V_T ln 2 = 17.9 mV at 27 C, and the emitter and base resistance add a few mV more.
+    """
+    from bout import spice
+    from conftest import ROOT
+
+    deck = (ROOT / "benches" / "guard_ring.sp").read_text()
+    assert "Ie12 e12 0 0.3m\n" in deck
+    netlists = [ROOT / "netlists" / f"ts_guard_ring_w{width}.spice" for width in ("0p6", "1p2")]
+    even = spice.run(deck, tmp_path / "even", netlists)
+    assert abs(even["vbe_difference_mv"]) < 1e-6
+    doubled = spice.run(deck.replace("Ie12 e12 0 0.3m\n", "Ie12 e12 0 0.6m\n"), tmp_path / "doubled", netlists)
+    assert 17.9 < doubled["vbe_difference_mv"] < 30.0

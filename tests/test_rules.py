@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import re
 import shutil
@@ -9,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
+from conftest import ROOT, load_cases
 DECKS = ("lu_b", "wide_spacing")
 BROKEN = ("missing.gds", "garbled.gds", "truncated.gds", "no_cell.gds")
 TOLERANCE_UM = 0.001
@@ -86,14 +85,6 @@ MARKER = re.compile(r"^(\S+) (\S+) at \((-?\d+\.\d{3}), (-?\d+\.\d{3})\) um: (\d
 COUNT = re.compile(r"^(\w+) markers: (\d+)$")
 
 
-def load_make_cases():
-    path = ROOT / "tests" / "cases" / "rules" / "make_cases.py"
-    spec = importlib.util.spec_from_file_location("make_cases", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 @dataclass
 class Run:
     returncode: int
@@ -140,7 +131,7 @@ def rule_runs(tmp_path_factory):
     klayout = shutil.which("klayout")
     assert klayout, "klayout is not on the PATH"
     out = tmp_path_factory.mktemp("rules")
-    cases = load_make_cases().draw(out)
+    cases = load_cases("rules").draw(out)
 
     jobs = {}
     for deck in DECKS:
@@ -338,7 +329,7 @@ def check_rules_summary(process):
 
 def test_check_rules_names_every_status(tmp_path):
     cases = tmp_path / "cases"
-    load_make_cases().draw(cases)
+    load_cases("rules").draw(cases)
     decks = [ROOT / "rules" / f"{deck}.drc" for deck in DECKS]
     bugs = [planted(bug, tmp_path / "bugs") for bug in ("lu_b_internal", "wide_spacing_unparsable")]
     clean = start_check_rules(tmp_path / "clean", decks, [cases / "lu_b_clean.gds"])

@@ -24,7 +24,7 @@ def _check_size(kind, w, l):
         raise ValueError(f"w = {w} um leaves no room for the {STRAP_WIDTH} um strap")
 
 
-def _terminals(layout, unit):
+def terminals(layout, unit):
     pads = sorted(unit.shapes(draw.layer_index(layout, "Metal1", "pin")).each(),
                   key=lambda shape: shape.bbox().bottom)
     if len(pads) != 2:
@@ -48,7 +48,7 @@ def resistor_array(layout, kind="rppd", w=2.0, l=1.0, pattern="ABBA", spacing=1.
     name = f"resistor_array_{kind}_w{draw.dbu(w)}_l{draw.dbu(l)}_{pattern}"
     array = layout.create_cell(name)
     unit = pcells.place(layout, kind, w=f"{w}u", l=f"{l}u", b="0")
-    bottom_pad, top_pad = _terminals(layout, unit)
+    bottom_pad, top_pad = terminals(layout, unit)
     pitch = draw.dbu(w) + draw.dbu(spacing)
     letters = ["dummy"] + list(pattern) + ["dummy"]
     units = []
@@ -85,14 +85,7 @@ def resistor_array(layout, kind="rppd", w=2.0, l=1.0, pattern="ABBA", spacing=1.
         for item in members:
             center = item["top"].center().x
             for pad, target in ((item["top"], top_band), (item["bottom"], bottom_band)):
-                column = db.Box(center - strap // 2, min(pad.bottom, target.bottom),
-                                center + strap // 2, max(pad.top, target.top))
-                draw.rect(layout, array, "Metal2", column)
-                # the rsil pad is 0.26 um tall, so the vias take the 0.05 um end cap in x only
-                draw.via_array(layout, array, "Via1", db.Box(column.left, pad.bottom, column.right, pad.top),
-                               enclosure=(0.05, 0.03))
-                draw.via_array(layout, array, "Via2", db.Box(column.left, target.bottom,
-                                                             column.right, target.top))
+                pad_column(layout, array, pad, target, center, strap)
         if group != "dummy":
             top_net, bottom_net = nets[group]
             ports.append(port(top_net, "Metal3", top_band))
@@ -117,6 +110,18 @@ def resistor_array(layout, kind="rppd", w=2.0, l=1.0, pattern="ABBA", spacing=1.
         "shields": [],
     }
     return Primitive(array, ports, intent)
+
+
+def pad_column(layout, cell, pad, target, center, strap):
+    """A Metal2 column at x = center from a resistor's Metal1 pad to a Metal3 box above or below it."""
+    column = db.Box(center - strap // 2, min(pad.bottom, target.bottom),
+                    center + strap // 2, max(pad.top, target.top))
+    draw.rect(layout, cell, "Metal2", column)
+    # the rsil pad is 0.26 um tall, so the vias take the 0.05 um end cap in x only
+    draw.via_array(layout, cell, "Via1", db.Box(column.left, pad.bottom, column.right, pad.top),
+                   enclosure=(0.05, 0.03))
+    draw.via_array(layout, cell, "Via2", db.Box(column.left, target.bottom, column.right, target.top))
+    return column
 
 
 def strap_to_band(layout, cell, emitter, band, wire):
