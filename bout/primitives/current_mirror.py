@@ -8,6 +8,7 @@ from bout.primitives.hbt_quad import npn_pins
 from bout.primitives.resistor_array import join_bands, resistor_array, strap_to_band
 
 WIRE = 0.8
+JOIN = 2.0
 GAP = 0.5
 BAR_GAP = 0.25
 
@@ -97,10 +98,11 @@ def current_mirror(layout, ratio=1, nx=2, spacing=0.0, degeneration=None):
     }
 
     if degeneration is None:
-        # emitters: one Metal3 bar through every unit, the GND net
+        # emitters: one Metal3 bar through every unit, the GND net, as tall as the devices, so that
+        # the outputs' emitters sit as near the port in resistance as the reference's
         for unit in units:
             draw.via_stack(layout, mirror, unit["E"], "Metal2", "Metal3")
-        ground = db.Box(units[0]["E"].left, units[0]["E"].bottom, units[-1]["E"].right, units[0]["E"].top)
+        ground = db.Box(units[0]["E"].left, frame.bottom, units[-1]["E"].right, frame.top)
         draw.rect(layout, mirror, "Metal3", ground)
         ports.append(port("GND", "Metal3", ground))
         return Primitive(mirror, ports, intent)
@@ -118,10 +120,10 @@ def current_mirror(layout, ratio=1, nx=2, spacing=0.0, degeneration=None):
     for item in resistors.ports:
         bands.setdefault(item["net"], []).append(draw.box(*item["box"]).transformed(shift))
     for unit in units:
-        strap_to_band(layout, mirror, unit["E"], bands["EO" if unit["group"] == "O" else "ER"][0], wire)
+        strap_to_band(layout, mirror, unit["E"], bands["EO" if unit["group"] == "O" else "ER"][0])
 
     # both ground bands and the dummies' band joined at the row centre
-    ports.append(port("GND", "Metal4", join_bands(layout, mirror, bands["GND"], row_center, wire)))
+    ports.append(port("GND", "Metal3", join_bands(layout, mirror, bands["GND"], row_center, draw.dbu(JOIN))))
     intent["matched"] += [{**unit, "set": "resistors"} for unit in resistors.intent["matched"]]
     intent["resistors"] = resistors.intent["devices"]
     return Primitive(mirror, ports, intent)

@@ -9,6 +9,7 @@ from bout.primitives.resistor_array import join_bands, resistor_array, strap_to_
 
 GAP = 1.0
 WIRE = 0.8
+JOIN = 2.0
 
 
 def degenerated_pair(layout, nx=2, kind="rppd", w=2.0, l=1.0, pattern="ABBA", spacing=1.0,
@@ -68,10 +69,10 @@ def degenerated_pair(layout, nx=2, kind="rppd", w=2.0, l=1.0, pattern="ABBA", sp
 
     # emitters down to their bands on Metal4
     for device_name, net in (("Q1", "E1"), ("Q2", "E2")):
-        strap_to_band(layout, pair, sides[device_name]["E"], bands[net][0], wire)
+        strap_to_band(layout, pair, sides[device_name]["E"], bands[net][0])
 
     # tail bands joined on the axis
-    ports.append(port("TAIL", "Metal4", join_bands(layout, pair, bands["TAIL"], axis, wire)))
+    ports.append(port("TAIL", "Metal3", join_bands(layout, pair, bands["TAIL"], axis, draw.dbu(JOIN))))
     dummy = [item for item in resistors.ports if item["net"] == dummy_net][0]
     ports.append({**dummy, "box": draw.box_um(draw.box(*dummy["box"]).transformed(shift))})
 
@@ -85,6 +86,12 @@ def degenerated_pair(layout, nx=2, kind="rppd", w=2.0, l=1.0, pattern="ABBA", sp
         "mirrored": {"axis_um": draw.um(axis), "pairs": [["Q1", "Q2"]]},
         "guard_ring": ["Q1", "Q2"],
         "shields": [],
+        "paths": [{"name": "re_q1", "from": "TAIL", "to": "Q1.E", "group": "degeneration"},
+                  {"name": "re_q2", "from": "TAIL", "to": "Q2.E", "group": "degeneration"},
+                  {"name": "base_q1", "from": "B1", "to": "Q1.B", "group": "base"},
+                  {"name": "base_q2", "from": "B2", "to": "Q2.B", "group": "base"},
+                  {"name": "collector_q1", "from": "C1", "to": "Q1.C", "group": "collector"},
+                  {"name": "collector_q2", "from": "C2", "to": "Q2.C", "group": "collector"}],
     }
     return Primitive(pair, ports, intent)
 

@@ -16,6 +16,9 @@ EMITTER = {"A": "EA", "B": "EB"}
 
 BUS_WIDTH = 0.8
 BUS_GAP = 0.5
+EMITTER_BUS = 2.0
+EMITTER_STRAP = 0.6
+EMITTER_STRAP_WIDTH = 1.0
 
 
 def npn_pins(layout, device):
@@ -82,19 +85,35 @@ def hbt_quad(layout, nx=1, spacing=0.0, le="0.9u", we="0.07u"):
     ports.append(port("LOP", "Metal2", lop_bus))
     ports.append(port("LON", "Metal1", lon_bus))
 
-    # emitters: B pair (inner) on Metal3, A pair (outer) on Metal4 above it
-    inner = [item["E_box"] for item in devices if item["pair"] == "B"]
-    outer = [item["E_box"] for item in devices if item["pair"] == "A"]
-    for emitter in inner:
-        draw.via_stack(layout, quad, emitter, "Metal2", "Metal3")
-    for emitter in outer:
-        draw.via_stack(layout, quad, emitter, "Metal2", "Metal4")
-    eb = db.Box(inner[0].left, inner[0].bottom, inner[-1].right, inner[0].top)
-    ea = db.Box(outer[0].left, outer[0].bottom, outer[-1].right, outer[0].top)
-    draw.rect(layout, quad, "Metal3", eb)
-    draw.rect(layout, quad, "Metal4", ea)
-    ports.append(port("EB", "Metal3", eb))
-    ports.append(port("EA", "Metal4", ea))
+    # emitters: every emitter up to Metal3 alike, with one strap from its centre, the A pair's
+    # down to a bus under the emitters and the B pair's up to a bus over them; the B bus is
+    # narrower in the ratio of the two buses' runs from their centres, so that each port sees
+    # the same resistance to each of its devices
+    strap, strap_gap = draw.dbu(EMITTER_STRAP_WIDTH), draw.dbu(EMITTER_STRAP)
+    for item in devices:
+        draw.via_stack(layout, quad, item["E_box"], "Metal2", "Metal3")
+    emitter = devices[0]["E_box"]
+    center = (devices[0]["E_box"].center().x + devices[-1]["E_box"].center().x) // 2
+    a_run = center - devices[0]["E_box"].center().x - strap // 2
+    b_run = center - devices[1]["E_box"].center().x - strap // 2
+    a_width = draw.dbu(EMITTER_BUS)
+    b_width = round(a_width * b_run / a_run / 5) * 5
+    buses = {}
+    for pair, width, sign in (("A", a_width, -1), ("B", b_width, 1)):
+        members = [item["E_box"] for item in devices if item["pair"] == pair]
+        left, right = members[0].center().x - strap // 2, members[-1].center().x + strap // 2
+        if sign < 0:
+            bus = db.Box(left, emitter.bottom - strap_gap - width, right, emitter.bottom - strap_gap)
+        else:
+            bus = db.Box(left, emitter.top + strap_gap, right, emitter.top + strap_gap + width)
+        draw.rect(layout, quad, "Metal3", bus)
+        for box in members:
+            x = box.center().x
+            draw.rect(layout, quad, "Metal3", db.Box(x - strap // 2, min(box.center().y, bus.bottom),
+                                                     x + strap // 2, max(box.center().y, bus.top)))
+        buses[pair] = bus
+    ports.append(port("EB", "Metal3", buses["B"]))
+    ports.append(port("EA", "Metal3", buses["A"]))
 
     intent = {
         "primitive": "hbt_quad",
@@ -105,6 +124,11 @@ def hbt_quad(layout, nx=1, spacing=0.0, le="0.9u", we="0.07u"):
         "matched": [{"name": item["name"], "group": item["pair"]} for item in devices],
         "guard_ring": [item["name"] for item in devices],
         "shields": [],
+        "paths": [{"name": f"{terminal.lower()}_{item['name'].lower()}", "from": item[terminal],
+                   "to": f"{item['name']}.{terminal}",
+                   "group": {"E": f"emitter_{item['pair'].lower()}", "B": f"base_{item['B'].lower()}",
+                             "C": f"collector_{item['C'].lower()}"}[terminal]}
+                  for terminal in ("E", "B", "C") for item in devices],
     }
     return Primitive(quad, ports, intent)
 

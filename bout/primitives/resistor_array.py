@@ -6,9 +6,9 @@ from bout import draw, pcells
 from bout.primitives import Primitive, named_instance, port
 
 KINDS = ("rppd", "rsil")
-STRAP_WIDTH = 0.6
-BAND_WIDTH = 0.6
+BAND_WIDTH = 2.0
 BAND_GAP = 0.5
+LANE_SPACE = 0.25
 
 
 def _check_size(kind, w, l):
@@ -20,8 +20,6 @@ def _check_size(kind, w, l):
         # and the kit allows no resistor under 0.5 um either way
         if value < 0.5:
             raise ValueError(f"{kind} {name} = {value} um is under the 0.5 um minimum")
-    if w < STRAP_WIDTH + 0.1:
-        raise ValueError(f"w = {w} um leaves no room for the {STRAP_WIDTH} um strap")
 
 
 def terminals(layout, unit):
@@ -61,17 +59,19 @@ def resistor_array(layout, kind="rppd", w=2.0, l=1.0, pattern="ABBA", spacing=1.
         units.append({"name": label, "group": letter,
                       "top": top_pad.moved(x, 0), "bottom": bottom_pad.moved(x, 0)})
 
-    # bands: one per group on each side, the dummy band outermost, all on Metal3
+    # bands on Metal2, one per group on each side, the dummy band outermost; each unit end rises on
+    # a Metal1 lane as wide as its pitch allows to its own band, so that one via level carries it
     order = groups + ["dummy"]
-    band, gap, strap = draw.dbu(BAND_WIDTH), draw.dbu(BAND_GAP), draw.dbu(STRAP_WIDTH)
+    band, gap = draw.dbu(BAND_WIDTH), draw.dbu(BAND_GAP)
+    lane = (pitch - draw.dbu(LANE_SPACE)) // 10 * 10
     frame = unit.bbox()
     first_top = max(frame.top, top_pad.top) + gap
     first_bottom = min(frame.bottom, bottom_pad.bottom) - gap
     ports = []
     bands = {}
     # every band runs the whole row, so a strap from above can land anywhere
-    row_left = units[0]["top"].center().x - strap // 2
-    row_right = units[-1]["top"].center().x + strap // 2
+    row_left = units[0]["top"].center().x - lane // 2
+    row_right = units[-1]["top"].center().x + lane // 2
     for level, group in enumerate(order):
         members = [item for item in units if item["group"] == group]
         right = row_right + (gap + band if group == "dummy" else 0)
@@ -81,21 +81,21 @@ def resistor_array(layout, kind="rppd", w=2.0, l=1.0, pattern="ABBA", spacing=1.
                              first_bottom - level * (band + gap))
         bands[group] = (top_band, bottom_band)
         for shape in (top_band, bottom_band):
-            draw.rect(layout, array, "Metal3", shape)
+            draw.rect(layout, array, "Metal2", shape)
         for item in members:
             center = item["top"].center().x
             for pad, target in ((item["top"], top_band), (item["bottom"], bottom_band)):
-                pad_column(layout, array, pad, target, center, strap)
+                pad_lane(layout, array, pad, target, center, lane)
         if group != "dummy":
             top_net, bottom_net = nets[group]
-            ports.append(port(top_net, "Metal3", top_band))
-            ports.append(port(bottom_net, "Metal3", bottom_band))
+            ports.append(port(top_net, "Metal2", top_band))
+            ports.append(port(bottom_net, "Metal2", bottom_band))
 
     # the dummy bands close on the right, beyond the last unit
     top_band, bottom_band = bands["dummy"]
     riser = db.Box(top_band.right - band, bottom_band.bottom, top_band.right, top_band.top)
-    draw.rect(layout, array, "Metal3", riser)
-    ports.append(port(dummy_net, "Metal3", bottom_band))
+    draw.rect(layout, array, "Metal2", riser)
+    ports.append(port(dummy_net, "Metal2", bottom_band))
 
     intent = {
         "primitive": "resistor_array",
@@ -112,34 +112,29 @@ def resistor_array(layout, kind="rppd", w=2.0, l=1.0, pattern="ABBA", spacing=1.
     return Primitive(array, ports, intent)
 
 
-def pad_column(layout, cell, pad, target, center, strap):
-    """A Metal2 column at x = center from a resistor's Metal1 pad to a Metal3 box above or below it."""
-    column = db.Box(center - strap // 2, min(pad.bottom, target.bottom),
-                    center + strap // 2, max(pad.top, target.top))
-    draw.rect(layout, cell, "Metal2", column)
-    # the rsil pad is 0.26 um tall, so the vias take the 0.05 um end cap in x only
-    draw.via_array(layout, cell, "Via1", db.Box(column.left, pad.bottom, column.right, pad.top),
-                   enclosure=(0.05, 0.03))
-    draw.via_array(layout, cell, "Via2", db.Box(column.left, target.bottom, column.right, target.top))
+def pad_lane(layout, cell, pad, target, center, lane):
+    """A Metal1 lane at x = center from a resistor's pad to a Metal2 band above or below it, with its vias."""
+    column = db.Box(center - lane // 2, min(pad.bottom, target.bottom), center + lane // 2, max(pad.top, target.top))
+    draw.rect(layout, cell, "Metal1", column)
+    draw.via_array(layout, cell, "Via1", db.Box(column.left, target.bottom, column.right, target.top))
     return column
 
 
-def strap_to_band(layout, cell, emitter, band, wire):
-    """A Metal4 strap from an emitter's via stack straight down onto an array band."""
-    center = emitter.center().x
-    strap = db.Box(center - wire // 2, band.bottom, center + wire // 2, emitter.top)
+def strap_to_band(layout, cell, emitter, band):
+    """A Metal3 strap as wide as an emitter, from its via stack straight down onto an array band."""
+    strap = db.Box(emitter.left, band.bottom, emitter.right, emitter.top)
     if strap.left < band.left or strap.right > band.right:
         raise ValueError("the band does not reach under the emitter")
-    draw.via_stack(layout, cell, emitter, "Metal2", "Metal4")
-    draw.rect(layout, cell, "Metal4", strap)
-    draw.via_array(layout, cell, "Via3", db.Box(strap.left, band.bottom, strap.right, band.top))
+    draw.via_stack(layout, cell, emitter, "Metal2", "Metal3")
+    draw.rect(layout, cell, "Metal3", strap)
+    draw.via_array(layout, cell, "Via2", db.Box(strap.left, band.bottom, strap.right, band.top))
 
 
 def join_bands(layout, cell, bands, x, wire):
-    """Bands of one net joined by a Metal4 strap at x; returns the strap."""
+    """Bands of one net joined by a Metal3 strap at x; returns the strap."""
     bands = sorted(bands, key=lambda shape: shape.top)
     join = db.Box(x - wire // 2, bands[0].bottom, x + wire // 2, bands[-1].top)
-    draw.rect(layout, cell, "Metal4", join)
+    draw.rect(layout, cell, "Metal3", join)
     for shape in bands:
-        draw.via_array(layout, cell, "Via3", db.Box(join.left, shape.bottom, join.right, shape.top))
+        draw.via_array(layout, cell, "Via2", db.Box(join.left, shape.bottom, join.right, shape.top))
     return join
