@@ -17,7 +17,7 @@ CONFIGS := signoff/primitives.toml
 # bash's time counts the CPU of every process that signoff waits for
 export TIMEFORMAT := signoff CPU time: %U s user, %S s system, %R s wall
 
-.PHONY: all layouts signoff test pytest check-centroid check-rings clean study-quad-im3
+.PHONY: all layouts extract signoff test pytest check-centroid check-rings check-paths clean study-quad-im3
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -35,16 +35,29 @@ build/gds/%.gds: layout/%.py $(SOURCES)
 benches/.spiceinit: $(KIT)/libs.tech/ngspice/.spiceinit bout/spice.py
 	$(PYTHON) -m bout.spice spiceinit $@
 
-# the ring structures hold one device and the routes no matched devices, so nothing to match
-UNMATCHED := ts_guard_ring_w0p6 ts_guard_ring_w1p2 ts_shielded_route_m3_l50 ts_shielded_route_m3_l200_bend \
-	ts_bare_route_m3_l50
+# the ring and wire structures hold one device and the routes no matched devices, so nothing to match
+UNMATCHED := ts_guard_ring_w0p6 ts_guard_ring_w1p2 ts_wire_m1_l100 ts_wire_m3_l300 ts_shielded_route_m3_l50 \
+	ts_shielded_route_m3_l200_bend ts_bare_route_m3_l50
 check-centroid: layouts
 	$(PYTHON) -m bout.checks.centroid $(filter-out $(UNMATCHED:%=build/gds/%.gds),$(GDS))
 
 check-rings: layouts
 	$(PYTHON) -m bout.checks.rings $(GDS)
 
-signoff: layouts built-netlists benches/.spiceinit
+# the own R/C extraction, which signoff signs off on through the extracted key
+EXTRACTED := $(CELLS:%=build/extract/%.spice)
+extract: $(EXTRACTED)
+
+build/extract/%.spice: build/gds/%.gds xschem/%.sch $(SOURCES)
+	$(PYTHON) -m bout.extract.rc $< --out $(@D)
+
+# the cells whose intent names paths
+PATH_CELLS := ts_hbt_quad_nx1 ts_hbt_quad_nx4 ts_degenerated_pair_re100 ts_degenerated_pair_re200 \
+	ts_wire_m1_l100 ts_wire_m3_l300
+check-paths: $(PATH_CELLS:%=build/extract/%.spice)
+	$(PYTHON) -m bout.checks.paths $(PATH_CELLS:%=build/gds/%.gds)
+
+signoff: layouts extract built-netlists benches/.spiceinit
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		time $(SIGNOFF) run $$config || exit $$?; \
@@ -53,7 +66,7 @@ signoff: layouts built-netlists benches/.spiceinit
 pytest: layouts
 	$(PYTHON) -m pytest -q tests
 
-test: pytest check-centroid check-rings check-rules signoff
+test: pytest check-centroid check-rings check-paths check-rules signoff
 
 clean:
 	rm -rf build benches/.spiceinit

@@ -8,12 +8,16 @@ from bout.primitives.current_mirror import WIRE, current_mirror
 from bout.primitives.degenerated_pair import degenerated_pair
 from bout.primitives.guard_ring import guard_ring
 from bout.primitives.hbt_quad import hbt_quad, npn_pins
-from bout.primitives.resistor_array import STRAP_WIDTH, pad_column, resistor_array, terminals
+from bout.primitives.resistor_array import resistor_array, terminals
 from bout.primitives.shielded_route import LEAD, end_box, lateral_offsets, offset_path, shielded_route, track
 
 
-def _frame(name, build, tie_net="SUB", ties=True):
-    """Place a primitive in a top cell inside a guard ring; ports on tie_net drop to its lower side."""
+def _frame(name, build, tie_net="SUB", ties=True, tie_label="ring", clearance=1.0):
+    """Place a primitive in a top cell inside a guard ring; ports on tie_net drop to its lower side.
+
+    The tie net is labelled on the ring's lower side, or with tie_label="primitive" on the
+    primitive's own tie port, where a bench must take its ground.
+    """
     layout = pcells.new_layout()
     top = layout.create_cell(name)
     primitive = build(layout)
@@ -22,19 +26,21 @@ def _frame(name, build, tie_net="SUB", ties=True):
         return layout, top, structure.label_ports(layout, top, primitive.ports), primitive.intent
     inner = [item for item in primitive.ports if item["net"] != tie_net]
     ports = structure.label_ports(layout, top, inner)
-    ring = guard_ring(layout, primitive.cell.bbox(), net=tie_net,
+    ring = guard_ring(layout, primitive.cell.bbox(), net=tie_net, clearance=clearance,
                       encloses=primitive.intent.get("guard_ring", []))
     top.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans()))
     tie = ring.ports[0]
     for item in primitive.ports:
         if item["net"] == tie_net:
             structure.drop_to_strap(layout, top, item, draw.box(*tie["box"]))
+    if tie_label == "primitive":
+        tie = next(item for item in primitive.ports if item["net"] == tie_net)
     ports += structure.label_ports(layout, top, [tie])
     return layout, top, ports, {**primitive.intent, "tie_net": tie_net, "rings": [ring.intent]}
 
 
-def _write(name, build, out, tie_net="SUB", ties=True):
-    layout, top, ports, intent = _frame(name, build, tie_net, ties)
+def _write(name, build, out, tie_net="SUB", ties=True, tie_label="ring", clearance=1.0):
+    layout, top, ports, intent = _frame(name, build, tie_net, ties, tie_label, clearance)
     return structure.write(layout, top, ports, intent, out or structure.out_dir())
 
 
@@ -80,9 +86,10 @@ AGGRESSOR_SPACE = 1.0
 
 def shielded_route_structure(name, path, shielded=True, metal="Metal3", width=1.0, space=1.0,
                              shield_space=1.0, shield_width=1.0, via_pitch=5.0, out=None):
-    """RFP and RFN along path with an aggressor (AGG) on the right, each ending in a rsil unit to GND.
+    """RFP and RFN along path with an aggressor (AGG) on the right, each ending in a rsil unit.
 
-    The terminations hang below the far end, so the path must end running down (-y).
+    The pair's units go to GND, labelled on their bar, and the aggressor's to AGND. The
+    terminations hang below the far end, so the path must end running down (-y).
     """
     def build(layout):
         route = shielded_route(layout, path, metal=metal, width=width, space=space, shield_space=shield_space,
@@ -110,18 +117,24 @@ def shielded_route_structure(name, path, shielded=True, metal="Metal3", width=1.
             x = points[-1][0] + offset
             origin = db.Point(x - top_pad.center().x, end_y - draw.dbu(0.5) - top_pad.top)
             named_instance(layout, cell, unit, origin.x, origin.y, f"RT{net[-1]}" if net != "AGG" else "RTA")
-            pad_column(layout, cell, top_pad.moved(origin.x, origin.y),
-                       db.Box(x - w // 2, end_y, x + w // 2, end_y + w), x, draw.dbu(STRAP_WIDTH))
+            end = db.Box(x - w // 2, end_y, x + w // 2, end_y + w)
+            draw.rect(layout, cell, "Metal1", db.Box(end.left, top_pad.moved(origin.x, origin.y).bottom,
+                                                     end.right, end.top))
+            draw.via_stack(layout, cell, end, "Metal1", metal)
             units.append(bottom_pad.moved(origin.x, origin.y))
 
-        # GND bar under the bottom pads, with the side shields carried down onto it
+        # GND bar under the pair's bottom pads, with the side shields carried down onto it; the
+        # aggressor returns through a bar of its own (AGND), so that its current never flows in GND
         wire = draw.dbu(WIRE)
-        reach = [points[-1][0] + offset for offset in columns.values()]
+        reach = [points[-1][0] + columns["RFP"], points[-1][0] + columns["RFN"]]
         if shielded:
             reach += [points[-1][0] - shield, points[-1][0] + shield]
         half = max(w, draw.dbu(shield_width)) // 2
         bar = db.Box(min(reach) - half, units[0].bottom - wire, max(reach) + half, units[0].top)
         draw.rect(layout, cell, "Metal1", bar)
+        aggressor_pad = units[2]
+        return_bar = db.Box(aggressor_pad.left, aggressor_pad.bottom - wire, aggressor_pad.right, aggressor_pad.top)
+        draw.rect(layout, cell, "Metal1", return_bar)
         if shielded:
             sw = draw.dbu(shield_width)
             for x in (points[-1][0] - shield, points[-1][0] + shield):
@@ -131,10 +144,51 @@ def shielded_route_structure(name, path, shielded=True, metal="Metal3", width=1.
         ports = [item for item in route.ports if item["name"] in ("RFP.start", "RFN.start")]
         ports = [{**item, "name": item["net"]} for item in ports]
         ports.append(port("AGG", metal, end_box(line, w, at_start=True)))
+        ports.append(port("AGND", "Metal1", return_bar))
         ports.append(port("GND", "Metal1", bar))
         names = ["RTP", "RTN", "RTA"]
         intent = {**route.intent, "devices": [{"name": item} for item in names], "guard_ring": names,
                   "aggressor": {"net": "AGG", "offset_um": draw.um(aggressor)}}
         return Primitive(cell, ports, intent)
 
-    return _write(name, build, out, tie_net="GND")
+    return _write(name, build, out, tie_net="GND", tie_label="primitive")
+
+
+WIRE_RING_CLEARANCE = 6.0
+
+
+def wire_structure(name, metal, length, width, out=None):
+    """A straight wire from IN down to a rsil unit of its own width to GND, by vias at both ends off Metal1.
+
+    The unit is six squares long (50.6 ohm). The IN label lies length um from the centre of the
+    unit's top pad, at the centre of the width-by-width pin where the wire ends.
+    """
+    def build(layout):
+        w = draw.dbu(width)
+        cell = layout.create_cell(f"wire_{metal.lower()}_l{draw.dbu(length)}_w{w}")
+        unit = pcells.place(layout, "rsil", w=f"{width}u", l=f"{6 * width}u", b="0")
+        bottom_pad, top_pad = terminals(layout, unit)
+        named_instance(layout, cell, unit, 0, 0, "RT")
+        x, y = top_pad.center().x, top_pad.center().y
+        top = y + draw.dbu(length) + w // 2
+        pin = db.Box(x - w // 2, top - w, x + w // 2, top)
+        draw.rect(layout, cell, metal, db.Box(x - w // 2, top_pad.bottom, x + w // 2, top))
+        if metal != "Metal1":
+            draw.via_stack(layout, cell, pin, "Metal1", metal)
+            levels = draw.METALS[:draw.METALS.index(metal) + 1]
+            for lower, via in zip(levels[:-1], draw.VIAS):
+                if lower != "Metal1":
+                    draw.rect(layout, cell, lower, top_pad)
+                # the pad is 0.26 um tall, so the vias take the 0.05 um end cap in x only
+                draw.via_array(layout, cell, via, top_pad, enclosure=(0.05, 0.03))
+        bar = db.Box(bottom_pad.left, bottom_pad.bottom - draw.dbu(WIRE), bottom_pad.right, bottom_pad.top)
+        draw.rect(layout, cell, "Metal1", bar)
+        ports = [port("IN", "Metal1", pin), port("GND", "Metal1", bar)]
+        intent = {"primitive": "wire", "cell": cell.name,
+                  "sizes": {"metal": metal, "length": length, "width": width},
+                  "devices": [{"name": "RT"}], "matched": [], "guard_ring": ["RT"], "shields": [],
+                  "paths": [{"name": "wire", "from": "IN", "to": "RT.1", "group": "wire"}]}
+        return Primitive(cell, ports, intent)
+
+    # the ring stands beyond the extractor's 5 um halo, so that the wire couples to the substrate alone
+    return _write(name, build, out, tie_net="GND", clearance=WIRE_RING_CLEARANCE)

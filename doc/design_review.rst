@@ -52,10 +52,18 @@ fix. A row marked open names the step of the plan that will cover it.
      - high
      - Extract with ``parasitics = "rc"`` where Magic serves, otherwise sign off on the own
        extractor's netlist, and hold the A and B paths equal within 1 % with a path check.
-     - Partly. The failure was reproduced on both quad test structures, where ``parasitics = "rc"``
-       ends in "Magic wrote no resistor", so the quads are signed off with capacitance only and
-       their nominal V_BE offset holds no wire resistance. The extractor with its plain-wire tests
-       and ``make check-paths`` stay open (release 0.1 extractor, release 0.2 mixer layout).
+     - Partly. ``parasitics = "rc"`` failed on both quad test structures ("Magic wrote no
+       resistor"), so every test structure is now signed off on the own extraction
+       (``bout.extract.rc``, ``extracted = "build/extract/{cell}.spice"``), which holds the wire
+       and via resistance from ``klayout.pex.RNetExtractor`` and the ITF capacitance model. The
+       plain wires ``ts_wire_m1_l100`` and ``ts_wire_m3_l300`` hold it to the hand calculation
+       (11.000 and 18.897 ohm against 11.000 and 18.825 ohm, 12.02 and 29.26 fF against 12.02 and
+       29.27 fF) and to Magic (11.46 and 27.81 fF), in their rows and in ``tests/test_extract.py``.
+       ``make check-paths`` holds matched paths within 1 % and prints the wiring share of R_E
+       (2.3 % and 2.4 % on ``ts_degenerated_pair_re100``). The finding itself showed on the
+       primitives: single vias at each resistor end gave 30 % of wiring on R_E, and the quad's A
+       bus 0.52 and 1.34 mV of offset (Nx = 1 and 4), both mended in the layout. The mixer's own paths come with its
+       layout (release 0.2).
    * - R5
      - A 100 uH choke with 470 ohm (213 ns) outlasted the 200 ns FFT window, so the settling of
        the IF DC split leaked into every bin.

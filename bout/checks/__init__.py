@@ -5,6 +5,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from bout.primitives import DEVICE_PROPERTY
+
 
 class CheckError(RuntimeError):
     pass
@@ -40,6 +42,31 @@ def read_record(gds):
         if key not in record:
             raise CheckError(f"{path}: no {key}")
     return record
+
+
+def named_devices(layout, top):
+    """(name, cell, transformation into the top cell) of every instance that carries a device name."""
+    seen = set()
+    iterator = top.begin_instances_rec()
+    while not iterator.at_end():
+        instance = iterator.current_inst_element().inst()
+        name = layout.properties_hash(instance.prop_id).get(DEVICE_PROPERTY) if instance.prop_id else None
+        if name is not None:
+            if name in seen:
+                raise CheckError(f"device {name} is drawn twice")
+            seen.add(name)
+            yield name, iterator.inst_cell(), iterator.trans() * iterator.inst_trans()
+        iterator.next()
+
+
+def require_object(value, keys, what):
+    """value as a JSON object holding every key, else an error naming what it is."""
+    if not isinstance(value, dict):
+        raise CheckError(f"{what} is not an object")
+    for key in keys:
+        if key not in value:
+            raise CheckError(f"{what} has no {key}")
+    return value
 
 
 def check_files(findings, paths):

@@ -5,8 +5,7 @@ import json
 import sys
 
 from bout import draw, kit
-from bout.checks import CheckError, check_files, read_layout, read_record
-from bout.primitives import DEVICE_PROPERTY
+from bout.checks import CheckError, check_files, named_devices, read_layout, read_record
 
 # the part of each device that sets its value: emitter windows and resistor bodies
 BODY_LAYERS = ("EmWind.drawing", "PolyRes.drawing")
@@ -19,29 +18,21 @@ def device_centroids(layout, top):
     if not bodies:
         raise CheckError("layout has no emitter windows or resistor bodies")
     found = {}
-    iterator = top.begin_instances_rec()
-    while not iterator.at_end():
-        instance = iterator.current_inst_element().inst()
-        name = layout.properties_hash(instance.prop_id).get(DEVICE_PROPERTY) if instance.prop_id else None
-        if name is not None:
-            transform = iterator.trans() * iterator.inst_trans()
-            x_sum = y_sum = area_sum = 0
-            for body in bodies:
-                for shape in layout.cell(iterator.inst_cell().cell_index()).begin_shapes_rec(body).each():
-                    polygon = shape.shape().polygon.transformed(shape.trans()).transformed(transform)
-                    if not polygon.is_box():
-                        raise CheckError(f"device {name} has a body that is not a rectangle")
-                    area = polygon.area()
-                    center = polygon.bbox().center()
-                    x_sum += center.x * area
-                    y_sum += center.y * area
-                    area_sum += area
-            if area_sum == 0:
-                raise CheckError(f"device {name} has no body")
-            if name in found:
-                raise CheckError(f"device {name} is drawn twice")
-            found[name] = (draw.um(x_sum / area_sum), draw.um(y_sum / area_sum))
-        iterator.next()
+    for name, cell, transform in named_devices(layout, top):
+        x_sum = y_sum = area_sum = 0
+        for body in bodies:
+            for shape in cell.begin_shapes_rec(body).each():
+                polygon = shape.shape().polygon.transformed(shape.trans()).transformed(transform)
+                if not polygon.is_box():
+                    raise CheckError(f"device {name} has a body that is not a rectangle")
+                area = polygon.area()
+                center = polygon.bbox().center()
+                x_sum += center.x * area
+                y_sum += center.y * area
+                area_sum += area
+        if area_sum == 0:
+            raise CheckError(f"device {name} has no body")
+        found[name] = (draw.um(x_sum / area_sum), draw.um(y_sum / area_sum))
     return found
 
 

@@ -6,8 +6,7 @@ import sys
 import klayout.db as db
 
 from bout import kit
-from bout.checks import CheckError, check_files, read_layout, read_record
-from bout.primitives import DEVICE_PROPERTY
+from bout.checks import CheckError, check_files, named_devices, read_layout, read_record, require_object
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 VIAS = ("Via1", "Via2", "Via3", "Via4")
@@ -71,18 +70,7 @@ def _drawn(layout, top, name):
 
 def device_boxes(layout, top):
     """Bounding box in the top cell of every instance named by the device property."""
-    found = {}
-    iterator = top.begin_instances_rec()
-    while not iterator.at_end():
-        instance = iterator.current_inst_element().inst()
-        name = layout.properties_hash(instance.prop_id).get(DEVICE_PROPERTY) if instance.prop_id else None
-        if name is not None:
-            if name in found:
-                raise CheckError(f"device {name} is drawn twice")
-            transform = iterator.trans() * iterator.inst_trans()
-            found[name] = iterator.inst_cell().bbox().transformed(transform)
-        iterator.next()
-    return found
+    return {name: cell.bbox().transformed(transform) for name, cell, transform in named_devices(layout, top)}
 
 
 # intent
@@ -117,15 +105,6 @@ def _box(value, what, dbu):
     return db.Box(left, bottom, right, top)
 
 
-def _entry(value, keys, what):
-    if not isinstance(value, dict):
-        raise CheckError(f"{what} is not an object")
-    for key in keys:
-        if key not in value:
-            raise CheckError(f"{what} has no {key}")
-    return value
-
-
 def _metal(value, what, optional=False):
     if value is None and optional:
         return None
@@ -142,7 +121,7 @@ def _segments(entry, what):
     segments = []
     for number, segment in enumerate(_list(entry, "segments")):
         label = f"{what} segment {number}"
-        _entry(segment, ("start", "end", "sides"), label)
+        require_object(segment, ("start", "end", "sides"), label)
         start, end = _point(segment["start"], f"{label} start"), _point(segment["end"], f"{label} end")
         if (start[0] != end[0]) == (start[1] != end[1]):
             raise CheckError(f"{label} does not run along x or y, or has no length")
@@ -367,7 +346,7 @@ def findings(gds):
     rings = []
     for number, ring in enumerate(_list(intent, "rings")):
         what = f"ring {number}"
-        _entry(ring, ("net", "inner_um", "outer_um"), what)
+        require_object(ring, ("net", "inner_um", "outer_um"), what)
         inner, outer = _box(ring["inner_um"], f"{what} inner_um", dbu), _box(ring["outer_um"], f"{what} outer_um", dbu)
         if not (outer.left < inner.left and outer.bottom < inner.bottom
                 and inner.right < outer.right and inner.top < outer.top):
@@ -376,7 +355,7 @@ def findings(gds):
     shields = []
     for number, entry in enumerate(_list(intent, "shields")):
         what = f"shield {number}"
-        _entry(entry, ("net", "shield_net", "layer", "width", "reach", "segments"), what)
+        require_object(entry, ("net", "shield_net", "layer", "width", "reach", "segments"), what)
         shields.append({**entry, "layer": _metal(entry["layer"], f"{what} layer"),
                         "below": _metal(entry.get("below"), f"{what} below", optional=True),
                         "above": _metal(entry.get("above"), f"{what} above", optional=True),

@@ -1,0 +1,1 @@
+"""Parasitic extraction of drawn wiring against the kit's ITF stack."""

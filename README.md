@@ -30,11 +30,11 @@ and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing i
 
 | folder | contents |
 |---|---|
-| `bout/` | the package: `kit.py` (kit paths, layer map, grid, ITF stack), `pcells.py`, `draw.py`, `primitives/`, `checks/`, `analysis/`, `measure/`, `testcells.py` |
+| `bout/` | the package: `kit.py` (kit paths, layer map, grid, ITF stack), `pcells.py`, `draw.py`, `primitives/`, `checks/`, `extract/`, `analysis/`, `measure/`, `testcells.py` |
 | `layout/` | one `klayout -zz` script per test structure, writing `build/gds/CELL.gds` and the ports and intent in `build/gds/CELL.json` |
 | `xschem/` | schematics; `make netlists` writes `netlists/` from them |
 | `netlists/` | SPICE written by xschem, compared with a fresh netlisting by signoff's rebuilt check |
-| `benches/` | ngspice decks; the kit's `.spiceinit` is copied beside them at run time, with `set num_threads=1` added |
+| `benches/` | ngspice decks, and `netlist_rc.py`, which reads resistance and capacitance off an extracted netlist; the kit's `.spiceinit` is copied beside the decks at run time, with `set num_threads=1` added |
 | `rules/` | own KLayout scripts measuring LU.b and the wide-line spacing rules (`make check-rules`, see `rules/README.md`) |
 | `studies/` | scripts run outside CI, each writing a short report under `doc/studies/` |
 | `signoff/` | `primitives.toml`, the locked limits, `pending`, and `faults/` (the patches of the planted faults) |
@@ -51,40 +51,49 @@ and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing i
 | `current_mirror` | `ts_current_mirror_1to1` (degenerated), `ts_current_mirror_1to4` | ratio error at the corners and over 40 mismatch samples, output resistance, compliance, IREF pin voltage |
 | `guard_ring` | `ts_guard_ring_w0p6`, `ts_guard_ring_w1p2` (one npn13G2 inside) | V_BE of the enclosed device, unchanged by the ring width |
 | `shielded_route` | `ts_shielded_route_m3_l50`, `ts_shielded_route_m3_l200_bend`, `ts_bare_route_m3_l50` (no shield) | isolation from an aggressor line, differential and common mode, at 2.4 and 5.8 GHz, shielded and bare; capacitance to the shield per um |
+| plain wires | `ts_wire_m1_l100` (Metal1, 100 um by 1 um), `ts_wire_m3_l300` (Metal3, 300 um by 2 um, vias at both ends) | resistance and capacitance of the own extraction against the hand calculation |
 
 The quad places four npn13G2 in one row as A B B A, so that both pairs share one centroid. The
 pair A devices (Q1, Q2) have emitter EA and the pair B devices (Q3, Q4) emitter EB. The collectors
 are cross-coupled as in a switching quad (IFP takes Q1 and Q3, IFN takes Q2 and Q4) and the bases
-form the two LO phases (LOP on Q1 and Q4, LON on Q2 and Q3).
+form the two LO phases (LOP on Q1 and Q4, LON on Q2 and Q3). Every emitter is taken up to Metal3
+alike, and one strap from its centre runs to its pair's bus, the A bus under the emitters and the
+B bus over them. The B bus is narrower than the A bus (2 um) in the ratio of the two buses' runs
+from their centres, so that each port sees the same resistance to each of its devices (1.66 ohm
+against 1.65 ohm for Nx = 1, 1.26 ohm against 1.24 ohm for Nx = 4, in the own extraction).
 
 | port | metal | net |
 |---|---|---|
 | IFP, IFN | Metal1 | collectors |
 | LOP | Metal2 | bases of Q1, Q4 |
 | LON | Metal1 | bases of Q2, Q3 |
-| EB | Metal3 | emitters of Q3, Q4 |
-| EA | Metal4 | emitters of Q1, Q2 |
+| EB | Metal3 | emitters of Q3, Q4, on the bus over the row |
+| EA | Metal3 | emitters of Q1, Q2, on the bus under the row |
 | SUB | Metal1 | the guard ring of the test structure |
 
 The resistor array places its units in one row in the order of a pattern (one capital letter per
 unit), with a dummy at each end. Units of one letter are joined in parallel, and each letter has a
-Metal3 band above and below the row that runs the full row, so that a strap from above can land
-anywhere. The dummies are tied to a named net through the outermost bands. The degenerated pair
-places Q1 and its mirror image Q2 over one such array (ABBA), with R_E of Q1 on the A units, R_E
-of Q2 on the B units and both tails joined on the axis.
+Metal2 band (2 um tall) above and below the row that runs the full row, so that a strap from above
+can land anywhere. Each unit end rises on a Metal1 lane as wide as the pitch allows to its own
+band and meets it through one via level, because a single via of 9 ohm at each end would add a
+fifth to a 42 ohm R_E. The dummies are tied to a named net through the outermost bands. The
+degenerated pair places Q1 and its mirror image Q2 over one such array (ABBA), with R_E of Q1 on
+the A units, R_E of Q2 on the B units and both tails joined on the axis. Each emitter reaches its
+band on a Metal3 strap as wide as the emitter.
 
 | port | metal | net |
 |---|---|---|
 | C1, C2 | Metal1 | collectors |
 | B1, B2 | Metal1 | bases, brought out to either side |
-| TAIL | Metal4 | the common end of the four units |
+| TAIL | Metal3 | the common end of the four units |
 | SUB | Metal1 | the guard ring and the dummies |
 
 The current mirror repeats one npn13G2 unit (never `m=`) in a row that shares one centroid for the
 reference (R) and the outputs (O), such as ORRO for 1:1 and OOROO for 1:4. The reference is
 diode-connected by a Metal1 bar beside its emitter fingers, every base joins one bus (IREF), and
 the output collectors join a Metal2 bus (OUT). With degeneration, each device has its own resistor
-unit directly under it. There is no base-current compensation, because a beta helper would put
+unit directly under it, and otherwise the emitters meet on a Metal3 bar as tall as the devices.
+There is no base-current compensation, because a beta helper would put
 the IREF pin two V_BE (about 1.7 V) above GND, over the 1.2 V supply. The guard ring is a closed
 rectangle of Activ, pSD, contacts and Metal1 at a given width and clearance, and its lower side
 carries the port. The ring alone ties the substrate in `ts_guard_ring_*`.
@@ -97,29 +106,39 @@ signals carry on 2 um beyond the shielded stretch at both ends, where their port
 lists, for each signal, its segments and the sides, planes and reach of its shield, for the
 rings-and-shields check. The test structures use 1 um lines and spaces throughout, so the planes
 are 7 um wide, and add an aggressor line (AGG) 1 um outside the right shield, at the same place in
-the bare one. Each signal and the aggressor end in a 50.6 ohm rsil unit (1 um by 6 um) to GND. The
-rsil unit is used because its 1 um width fits the pair's 2 um pitch, where an rppd unit of 50 ohm
-would be over 8 um wide. The side shields carry on down to the Metal1 bar that joins the
-terminations to GND.
+the bare one. Each signal and the aggressor end in a 50.6 ohm rsil unit (1 um by 6 um). The rsil unit
+is used because its 1 um width fits the pair's 2 um pitch, where an rppd unit of 50 ohm would be
+over 8 um wide. The pair's units and the side shields, carried on down, meet on a Metal1 bar that
+carries the GND label, and the aggressor's unit returns on a bar of its own (AGND). A bench that
+grounds both bars there keeps the aggressor's current out of the pair's ground, which in the
+first drawing, with one bar for all three units, put the common-mode coupling 43 dB above the
+capacitive one.
 
 | port | metal | net |
 |---|---|---|
 | RFP, RFN | Metal3 | the pair, at its near end |
 | AGG | Metal3 | the aggressor, at its near end |
-| GND | Metal1 | the shields, planes, terminations and guard ring |
+| AGND | Metal1 | the aggressor's termination |
+| GND | Metal1 | the shields, planes, the pair's terminations and the guard ring |
 
 The isolation and capacitance limits come from hand calculations on the kit's ITF stack in
 `bout.analysis.route`, which `python3 -m bout.analysis.route` prints. The capacitance to the shield
 is the plate to both planes, Cohn's fringe of a thick strip between two planes, and the side
-shield, 0.271 fF/um in the hand calculation against 0.280 fF/um extracted. The isolation takes the
-lines as round wires over the substrate (method of images) over the open length only, which is the
-whole route when bare and the 2 um near-end lead when shielded. Magic's extraction keeps only the
-nearest line's coupling, so AGG couples into RFN alone, and the shield gains 22.8 dB at 2.4 GHz
-against 28.6 dB in the hand calculation (typical corner, `signoff run signoff/primitives.toml`).
+shield, 0.271 fF/um in the hand calculation against 0.288 fF/um in the own extraction of the 200 um
+route, whose leads and terminations add about 3 %. The isolation takes the lines as round wires
+over the substrate (method of images) over the open length only, which is the whole route when bare
+and the 2 um near-end lead when shielded. The extraction keeps only the nearest line's coupling, so
+AGG couples into RFN alone, and the shield gains 27.9 dB at 2.4 GHz against 28.6 dB in the hand
+calculation (typical corner, `signoff run signoff/primitives.toml` of the closing note of issue 9).
 
 Every test structure but the guard ring's own places its primitive inside a guard ring (0.6 um
-wide, 1 um clear of the primitive), which is its only substrate tie and carries the SUB or GND
-port. Ports on that net drop straight down to the ring's lower side.
+wide, 1 um clear of the primitive, 6 um for the plain wires so that they couple to the substrate
+alone), which is its only substrate tie and carries the SUB or GND port. Ports on that net drop
+straight down to the ring's lower side.
+
+The plain wires run from their IN label to the top pad of a rsil unit of their own width to GND.
+The Metal1 wire lies directly on the pad. The Metal3 wire comes off a Metal1 pin through 4 by 4
+arrays of Via1 and Via2 and lands on the pad through rows of four.
 
 ## Own checks
 
@@ -143,7 +162,50 @@ inside of a bend, the last width/2 + reach of a segment before the corner is lef
 segment's shield. An intent that names a device the layout lacks, or names nothing to check,
 fails.
 
+`make check-paths` (`bout.checks.paths`) sums the resistance of every path that an intent names
+on the own extraction's network (`build/extract/CELL.json`), wiring and resistor units together,
+by nodal analysis. Paths of one group must agree within 1 %, and each path's wiring is printed as a
+share of its resistor units, which the hand analysis folds into R_E. It runs on both quads, both
+degenerated pairs and both plain wires.
+
+| cell | path | total (ohm) | wiring (ohm) |
+|---|---|---|---|
+| `ts_degenerated_pair_re100` | TAIL to Q1.E, Q2.E | 100.76, 100.87 | 2.26 (2.3 %), 2.36 (2.4 %) |
+| `ts_degenerated_pair_re200` | TAIL to Q1.E, Q2.E | 201.21, 201.32 | 2.26 (1.1 %), 2.36 (1.2 %) |
+| `ts_hbt_quad_nx4` | EA to Q1.E and Q2.E, EB to Q3.E and Q4.E | 1.255, 1.237 | all wiring |
+
 `make check-rules` runs the own LU.b and wide-line spacing decks on every layout (`rules/README.md`).
+
+## Extraction
+
+Every test structure is signed off on the own extraction, `build/extract/CELL.spice`, which
+`make extract` writes with `bout.extract.rc` and signoff takes through the `extracted` key. The
+netlist keeps the schematic's ports in order and its devices, splits each net into its resistor
+network (nodes `NET__DEVICE_TERMINAL` at the device pins and `NET__nK` inside) and hangs each
+capacitor on the node nearest to where it arises. `build/extract/CELL.json` holds the same network
+for the path check.
+
+The nets come from KLayout's connectivity over Metal1 to TopMetal2 and their vias, named by the
+labels and by the schematic's nets at the device pins (an npn13G2 by its C, B and E pins, a
+resistor by whichever end touches a known net). The resistance is KLayout's own
+`klayout.pex.RNetExtractor`, square counting, with each metal at the ITF's RPSQ and each via at
+its RPV per cut, between the labels (points) and the device pins (polygons). Nodes joined by no
+resistance are merged, so a label inside a device pin leaves no resistor. The capacitance is
+`bout.extract.capacitance`, a 2.5-D model on the ITF stack: plate to the nearest metal below or the
+substrate, the Sakurai-Tamaru fringe of each edge (Cohn's fringe where metal lies both under and
+over the edge), and lateral coupling to the nearest facing shape of another net within 5 um, the
+larger of the sidewall plate and the two-wire coupling over the nearest plane (checked against a
+finite-difference solve in `doc/studies/line_coupling_fd.rst`). The extraction fails on a
+conducting layer that the ITF lacks, a layer the kit's map lacks, a missing or garbled ITF, a net
+with no label and no device pin, and a device that the schematic does not name.
+
+| wire | R hand (ohm) | R extracted (ohm) | C hand (fF) | C extracted (fF) | C Magic (fF) |
+|---|---|---|---|---|---|
+| `ts_wire_m1_l100` | 11.000 | 11.000 | 12.02 | 12.02 | 11.46 |
+| `ts_wire_m3_l300` | 18.825 | 18.897 | 29.27 | 29.26 | 27.81 |
+
+Magic's figures come from `signoff extract` on a configuration without the `extracted` key, which
+keeps capacitance only.
 
 ## Faults
 
@@ -168,6 +230,7 @@ report says that it is generated and by what.
 | script | report | question |
 |---|---|---|
 | `studies/quad_im3_sign.py` | `doc/studies/quad_im3_sign.rst` | does one modified quad change the sign of its IM3 with R_E, bias or coupling capacitor |
+| `studies/line_coupling_fd.py` | `doc/studies/line_coupling_fd.rst` | how far Metal3 lines over the substrate couple, by a 2-D finite-difference solve against the method of images and the sidewall plate |
 
 ## Opening a test structure
 
