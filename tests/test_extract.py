@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 
 import klayout.db as db
 import pytest
@@ -450,3 +451,15 @@ def test_ports_and_devices_follow_the_schematic(wire_layouts, route_layouts, sta
         count = len(rc.TERMINALS[model])
         assert written[1 + count:] == drawn[1 + count:]
         assert [netlist_rc.net_of(node) for node in written[1:1 + count]] == drawn[1:1 + count]
+
+
+def test_rerun_writes_the_same_netlist(wire_layouts, tmp_path):
+    """Two runs under different string hashing write byte-equal netlists and networks."""
+    gds = wire_layouts / "ts_wire_m3_l300.gds"
+    for seed in ("1", "2"):
+        environment = dict(os.environ, PYTHONHASHSEED=seed)
+        subprocess.run([sys.executable, "-m", "bout.extract.rc", str(gds), "--out", str(tmp_path / seed)],
+                       cwd=ROOT, env=environment, check=True, capture_output=True)
+    for suffix in (".spice", ".json"):
+        first, second = (tmp_path / seed / f"ts_wire_m3_l300{suffix}" for seed in ("1", "2"))
+        assert first.read_bytes() == second.read_bytes()

@@ -11,6 +11,7 @@ import klayout.pex as pex
 
 from bout import kit
 from bout.checks import CheckError, named_devices, read_layout
+from bout.extract.capacitance import capacitances
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 CUTS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
@@ -160,7 +161,7 @@ class Connectivity:
                 continue
             self.extractor.connect(self.layers[via.lower], self.layers[cut])
             self.extractor.connect(self.layers[cut], self.layers[via.upper])
-        self.labels = []
+        texts_found = []
         for metal in present:
             for purpose in LABEL_PURPOSES:
                 try:
@@ -171,9 +172,17 @@ class Connectivity:
                 self.extractor.connect(self.layers[metal], texts)
                 for shape in top.shapes(index).each():
                     if shape.is_text():
-                        self.labels.append((shape.text_string, metal, shape.text.trans.disp))
+                        texts_found.append((shape.text_string, metal, shape.text.trans.disp))
         self.extractor.extract_netlist()
         self.circuit = self.extractor.netlist().circuit_by_name(top.name)
+
+        # each label with the net under it: (name, metal, point, net)
+        self.labels = []
+        for name, metal, point in texts_found:
+            net = self.extractor.probe_net(self.layers[metal], point)
+            if net is None:
+                raise ExtractError(f"label {name} lies on no {metal}")
+            self.labels.append((name, metal, point, net))
 
     @staticmethod
     def _present(stack, name):
@@ -203,10 +212,7 @@ def assign_nets(devices, pins, connectivity):
             raise ExtractError(f"{where} is on the net of {known} in the layout, not on {schematic_net}")
 
     # labels name their nets
-    for name, metal, point in connectivity.labels:
-        net = connectivity.extractor.probe_net(connectivity.layers[metal], point)
-        if net is None:
-            raise ExtractError(f"label {name} lies on no {metal}")
+    for name, _, _, net in connectivity.labels:
         bind(net, name, f"label {name}")
 
     for device in devices:
@@ -279,20 +285,24 @@ def net_network(connectivity, tech, ids, net, name, ports, dbu):
             vertex.setdefault(layer, []).append(db.Point(place.x, place.y))
             vertex_names.setdefault(layer, []).append(node_name)
     network = pex.RNetExtractor(dbu).extract(tech, geometry, vertex, polygon)
-    names, places, internal = {}, {}, 0
+    # the extractor hands out its nodes in no fixed order, so inner nodes are numbered by layer and
+    # place, and each resistor is written with its ends in name order, so that a rerun writes the same
+    names, places, inner = {}, {}, []
     for node in network.each_node():
         kind = node.type()
         if kind == pex.RNodeType.VertexPort:
-            node_name = vertex_names[node.layer()][node.port_index()]
+            names[node.object_id()] = vertex_names[node.layer()][node.port_index()]
         elif kind == pex.RNodeType.PolygonPort:
-            node_name = polygon_names[node.layer()][node.port_index()]
+            names[node.object_id()] = polygon_names[node.layer()][node.port_index()]
         else:
-            internal += 1
-            node_name = f"{name}__n{internal}"
-        names[node.object_id()] = node_name
-        places[node_name] = node.location().center()
-    elements = [(names[element.a().object_id()], names[element.b().object_id()], element.resistance())
-                for element in network.each_element()]
+            box = node.location()
+            inner.append(((node.layer(), box.center().x, box.center().y, box.width(), box.height()), node))
+    for number, (_, node) in enumerate(sorted(inner, key=lambda item: item[0]), start=1):
+        names[node.object_id()] = f"{name}__n{number}"
+    for node in network.each_node():
+        places[names[node.object_id()]] = node.location().center()
+    elements = sorted(tuple(sorted((names[element.a().object_id()], names[element.b().object_id()])))
+                      + (element.resistance(),) for element in network.each_element())
     elements, renamed = merge_shorts(elements, [node for node, _, _ in ports])
     # nodes that no resistor keeps (all of a net that shrank to one node) take no capacitor
     kept = {renamed.get(node, node) for node, _, _ in ports} | {node for a, b, _ in elements for node in (a, b)}
@@ -370,9 +380,8 @@ def extract(gds, schematic, stack, out_dir):
         if name is None:
             raise ExtractError(f"a net of the layout has no port: no label and no device pin "
                                f"(near {net.expanded_name()})")
-        net_ports = [(name, metal, point) for label, metal, point in connectivity.labels
-                     if label == name and connectivity.extractor.probe_net(connectivity.layers[metal],
-                                                                            point).cluster_id == net.cluster_id]
+        net_ports = [(name, metal, point) for label, metal, point, label_net in connectivity.labels
+                     if label == name and label_net.cluster_id == net.cluster_id]
         for (device, terminal), (layout_net, metal, box) in terminals.items():
             if layout_net.cluster_id == net.cluster_id:
                 node_name = f"{name}__{device}_{terminal}"
@@ -385,7 +394,7 @@ def extract(gds, schematic, stack, out_dir):
             pin_node.update({key: name for key, value in pin_node.items() if value == first})
         elements, places, renamed = net_network(connectivity, tech, ids, net, name, net_ports, dbu)
         pin_node.update({key: renamed.get(value, value) for key, value in pin_node.items()})
-        for node_name in {renamed.get(port, port) for port, _, _ in net_ports} | set(places):
+        for node_name in sorted({renamed.get(port, port) for port, _, _ in net_ports} | set(places)):
             place = places.get(node_name)
             nodes[node_name] = {"net": name, "xy": [round(place.x, 4), round(place.y, 4)] if place else None}
         wires += elements
@@ -394,8 +403,7 @@ def extract(gds, schematic, stack, out_dir):
         if node["xy"] is None:
             raise ExtractError(f"a node of net {node['net']} has no place")
     for device in devices:
-        for terminal in ("bn",):
-            pin_node[device["name"], terminal] = device["nets"][terminal]
+        pin_node[device["name"], "bn"] = device["nets"]["bn"]
     nodes.setdefault(substrate, {"net": substrate, "xy": [0.0, 0.0]})
 
     capacitors = hang_capacitors(shapes, stack, dbu, nodes, substrate)
@@ -404,14 +412,13 @@ def extract(gds, schematic, stack, out_dir):
 
 def hang_capacitors(shapes, stack, dbu, nodes, substrate):
     """Each contribution of the capacitance model on the node of each net nearest to where it arises."""
-    from bout.extract.capacitance import capacitances
-
     by_net = {}
     for name, node in nodes.items():
         by_net.setdefault(node["net"], []).append((name, node["xy"]))
 
     def nearest(net, x, y):
-        return min(by_net[net], key=lambda item: (item[1][0] - x) ** 2 + (item[1][1] - y) ** 2)[0]
+        # equally near nodes go by name, so that a rerun hangs every capacitor alike
+        return min(by_net[net], key=lambda item: ((item[1][0] - x) ** 2 + (item[1][1] - y) ** 2, item[0]))[0]
 
     summed = {}
     for item in capacitances(shapes, stack, dbu):

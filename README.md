@@ -128,7 +128,7 @@ shield, 0.271 fF/um in the hand calculation against 0.288 fF/um in the own extra
 route, whose leads and terminations add about 3 %. The isolation takes the lines as round wires
 over the substrate (method of images) over the open length only, which is the whole route when bare
 and the 2 um near-end lead when shielded. The extraction keeps only the nearest line's coupling, so
-AGG couples into RFN alone, and the shield gains 27.9 dB at 2.4 GHz against 28.6 dB in the hand
+AGG couples into RFN alone, and the shield gains 26.4 dB at 2.4 GHz against 28.6 dB in the hand
 calculation (typical corner, `signoff run signoff/primitives.toml` of the closing note of issue 9).
 
 Every test structure but the guard ring's own places its primitive inside a guard ring (0.6 um
