@@ -17,7 +17,7 @@ CONFIGS := signoff/primitives.toml
 # bash's time counts the CPU of every process that signoff waits for
 export TIMEFORMAT := signoff CPU time: %U s user, %S s system, %R s wall
 
-.PHONY: all layouts extract signoff test pytest check-centroid check-rings check-paths clean study-quad-im3
+.PHONY: all layouts extract signoff test pytest check-centroid check-rings check-paths clean study-quad-im3 study-quad-polarity
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -79,3 +79,10 @@ check-rules: layouts
 
 study-quad-im3: built-netlists
 	$(PYTHON) studies/quad_im3_sign.py --jobs $(or $(JOBS),2)
+
+POLARITY_STAGES = map flip flipmap refine first_cut tune tune2 tune3 tune4 spread corners chosen_corners cuts sensitivity \
+	faults mc hold model_faults budget headroom
+
+study-quad-polarity:
+	for stage in $(POLARITY_STAGES); do $(PYTHON) studies/quad_polarity.py $$stage --jobs $(or $(JOBS),2) || exit 1; done
+	$(PYTHON) studies/quad_polarity.py report

@@ -1,4 +1,4 @@
-"""Plain ngspice runs at the kit's typical corner, for studies and for second simulations in tests."""
+"""Plain ngspice runs at the locked corners, for studies and for second simulations in tests."""
 
 import os
 import re
@@ -8,9 +8,34 @@ from pathlib import Path
 
 from bout import kit
 
-LIBRARIES = {
-    "tt": [("cornerHBT.lib", "hbt_typ"), ("cornerRES.lib", "res_typ"), ("cornerCAP.lib", "cap_typ")],
+# hbt, res and cap sections and temperature of each locked corner (signoff/mixer.limits.toml)
+CORNERS = {
+    "tt": (("typ", "typ", "typ"), 27.0),
+    "slow_hot": (("wcs", "wcs", "wcs"), 85.0),
+    "fast_cold": (("bcs", "bcs", "bcs"), -40.0),
+    "hbt_slow_res_fast": (("wcs", "bcs", "typ"), 27.0),
+    "hbt_fast_res_slow": (("bcs", "wcs", "typ"), 27.0),
+    # the two crossings run once outside CI
+    "slow_cold": (("wcs", "wcs", "wcs"), -40.0),
+    "fast_hot": (("bcs", "bcs", "bcs"), 85.0),
 }
+LOCKED_CORNERS = ("tt", "slow_hot", "fast_cold", "hbt_slow_res_fast", "hbt_fast_res_slow")
+
+
+def libraries(corner, mismatch=False):
+    """The kit's model sections of a corner; mismatch takes the sections with device mismatch."""
+    if corner not in CORNERS:
+        raise SpiceError(f"unknown corner {corner!r}")
+    suffix = "_mismatch" if mismatch else ""
+    hbt, res, cap = CORNERS[corner][0]
+    return [("cornerHBT.lib", f"hbt_{hbt}{suffix}"), ("cornerRES.lib", f"res_{res}{suffix}"),
+            ("cornerCAP.lib", f"cap_{cap}{suffix}")]
+
+
+def corner_temperature(corner):
+    if corner not in CORNERS:
+        raise SpiceError(f"unknown corner {corner!r}")
+    return CORNERS[corner][1]
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)\s*$")
 
 
@@ -27,15 +52,22 @@ def write_spiceinit(path):
     return Path(path)
 
 
-def run(deck, folder, netlists=(), corner="tt", temp_c=27.0, vdd=1.2):
-    """Run one deck body in folder with the kit models; returns its 'name = value' figures."""
+def run(deck, folder, netlists=(), corner="tt", temp_c=None, vdd=1.2, seed=None):
+    """Run one deck body in folder with the kit models; returns its 'name = value' figures.
+
+    The temperature is the corner's unless temp_c is given. A seed runs the mismatch sections
+    with ngspice's random generator started from it.
+    """
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on the PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder / ".spiceinit")
-    lines = ["* bout study deck", f".temp {temp_c}", f".param vdd={vdd}"]
-    lines += [f".lib {library} {section}" for library, section in LIBRARIES[corner]]
+    temperature = corner_temperature(corner) if temp_c is None else temp_c
+    lines = ["* bout study deck", f".temp {temperature}", f".param vdd={vdd}"]
+    lines += [f".lib {library} {section}" for library, section in libraries(corner, seed is not None)]
+    if seed is not None:
+        lines.append(f".option seed={int(seed)}")
     lines += [f".include {Path(netlist).resolve()}" for netlist in netlists]
     lines.append(deck)
     (folder / "deck.sp").write_text("\n".join(lines) + "\n")

@@ -24,8 +24,10 @@ fix. A row marked open names the step of the plan that will cover it.
      - Partly. The mirror test structures measure the compliance at every corner (0.20 to
        0.22 V for the degenerated 1:1 at 0.5 mA, 0.35 to 0.40 V for the 1:4 at 2 mA, where the
        kit's self-heating sets the slope) and hold the IREF pin under 1.0 V (0.78 to 0.88 V).
-       The budget table and the dc rows for the mixer come with the hand analysis and the mixer
-       benches (release 0.2).
+       The budget table of ``doc/studies/quad_polarity.rst`` (``bout.analysis.budget``) gives,
+       for the chosen sizes at V_B = 1.13 V, at least 102 mV of tail V_CE over the isothermal knee
+       and 361 mV under V_BC,max at every corner. The 1 % bound with self-heating holds in one row
+       of ten and is reported unmet. The dc rows for the mixer come with its benches.
    * - R2
      - The supply-current figure missed the core current, which enters through the IF bias tees,
        or counted IREF twice.
@@ -87,7 +89,12 @@ fix. A row marked open names the step of the plan that will cover it.
      - The hand analysis computes IIP3 for each fault at every corner, the degeneration fault
        doubles the resistor that hurts most, and a fault the design cannot fail stays listed as a
        miss.
-     - Open. The faults check of ``signoff run signoff/mixer.toml`` (release 0.2).
+     - Partly. The hand analysis computes each fault at every corner (``bout.analysis.mixer``,
+       stage ``model_faults`` of ``studies/quad_polarity.py``), and the study runs each on the
+       two-quad netlist. Doubling R_EA drops IIP3 furthest, to 8.1 dBm at fast_cold, so the
+       degeneration fault cannot fail the chosen design and stays a listed miss. The swapped bias
+       ratio gives -9 to -11 dBm at every corner. The faults check of ``signoff run
+       signoff/mixer.toml`` comes with the mixer's benches.
 
 Second review
 -------------
@@ -114,8 +121,13 @@ that follow from them are written in ``doc/ff_mixer.rst``.
      - high
      - Quad B's collectors are crossed. The ratios are chosen with both quads, the coupling
        capacitors and the sources in one model, and the gain is checked again.
-     - Open, ``mixer:review:quad_b_crossed`` in ``signoff/pending``. The closed forms of both
-       cases are in ``bout.analysis.pair.ce_im3_factor`` and ``ce_im3_coefficient`` with tests.
+     - Partly. The closed forms of both cases are in ``bout.analysis.pair.ce_im3_factor`` and
+       ``ce_im3_coefficient`` with tests. The two-quad study ``doc/studies/quad_polarity.rst``
+       chose B crossed, which cancels 9.9 dB at tt on the schematic netlist. The mixer's
+       schematic that carries it is open, ``mixer:review:quad_b_crossed``. The 1 uF rows of
+       ``doc/studies/quad_im3_sign.rst`` are not in steady state: the capacitor keeps its
+       voltage from before the LO for the whole 220 ns run, so they describe a larger tail
+       current (``bout.analysis.quad_model`` with ``held=True`` matches them).
    * - S2
      - IIP3 read at one tone level can pass on a null that exists only at that level. A true
        IIP3 of 0 dBm with a fifth-order part 80 % as large and opposite reads +7 dBm at -20 dBm
@@ -136,3 +148,66 @@ that follow from them are written in ``doc/ff_mixer.rst``.
      - ``bout.measure.iip2`` and its tests, including the 38.5 dBm sample and the two
        fundamentals in both orders. The mixer's tone
        bench is open, ``mixer:review:iip2_choke``.
+
+Review of the quad-polarity change
+----------------------------------
+
+These are the cases of the review held on the changed plan, in which quad B's polarity is chosen
+by a study. Each names the run or test of this project that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+   * - A1
+     - The selection rule built the crossed variant with its gain row unmet, although the
+       in-phase cut met every row, and it leaned on the faults, which must never make a design
+       weaker.
+     - high
+     - Points qualify by the binding rows, their margins and the yield, and by the cancellation
+       test, which is the architecture. Where no cancelling point qualifies, both are reported
+       side by side.
+     - ``judge`` and ``rank`` in ``studies/quad_polarity.py`` with ``tests/test_quad_polarity.py``
+       (a case just past each margin, both orders). The selection table of
+       ``doc/studies/quad_polarity.rst`` runs seven points at every corner. The chosen crossed
+       point qualifies with 2.3 dB of excess over the margins. The in-phase equal cut misses the
+       return-loss margin at slow_hot by 0.98 dB and cancels 0.8 dB.
+   * - A2
+     - A bypass on the shared mirror base adds a slow pole. A 0.6 nF bypass at the 10 MHz
+       difference has a 159 ns time constant and would stretch every tone run.
+     - high
+     - The hold is sized from two-quad runs at 10 MHz spacing, and its time constant enters the
+       settling rule.
+     - The tail-hold runs of the study, with the tones 10 MHz apart. Without a bypass the chosen
+       point falls from 23 to 15.3 dBm, and 5 pF (3.2 kohm at 10 MHz) already restores it, so the
+       base must be held at the RF and its harmonics, not at the difference frequency. The chosen 20 pF on the 124 ohm of the 0.21 mA
+       reference is a 2.5 ns pole, so the 220 ns settling and the 420 ns run stand, and every
+       corner run of the chosen point shows IM3 31 to 44 dB over the odd-bin floor.
+   * - A3
+     - The crossed variant trades gain for match as (1 - rho)/(1 + rho), and the search range
+       R_EB <= R_EA excluded the first cut itself.
+     - medium
+     - Return loss at both frequencies joins the rule with 1 dB of margin, the study states rho,
+       and R_EB is searched up to 10 R_EA.
+     - The selection table gives rho for every crossed point (0.126 for the chosen one) and the
+       return loss at every corner (22.0 dB at least for the chosen one). The map searched R_EB up
+       to 420 ohm (10 R_EA) and the refinement to 600 ohm.
+   * - A4
+     - The 6 dB cancellation test was biased: cutting quad B's RF path raised the input
+       impedance and gave quad A alone 1.6 dB more pin voltage.
+     - medium
+     - IIP3 is referred to the RF pins, and the cut path is replaced by its own impedance.
+     - ``cut_row`` of the study replaces the other quad's path by a resistor with a capacitor or
+       inductor equal to its impedance at 2.41 GHz, and compares IIP3 at the pins (stage
+       ``cuts``).
+   * - A5
+     - IIP2 read through the 10 uH choke is 1.9 dB high.
+     - low
+     - Covered by case S3.
+     - ``bout.measure.iip2`` with the choke correction and ``tests/test_measure.py``.
+

@@ -119,13 +119,22 @@ def _arithmetic(expression):
     return float(value(ast.parse(expression, mode="eval").body))
 
 
-def npn13g2_ohmic(nx, model=None):
-    """Emitter and base series resistance (ohm) and ideality of one npn13G2, kit typical model."""
-    import re
-
+def _model_path(model):
     path = model or kit.kit_dir() / "libs.tech" / "ngspice" / "models" / "sg13g2_hbt_mod.lib"
     if not path.is_file():
         raise kit.KitError(f"model file missing: {path}")
+    return path
+
+
+def _npn13g2_values(nx, names, model=None, multipliers=None):
+    """Named parameters of the npn13G2 model card, evaluated at Nx.
+
+    Without multipliers every vbic_* corner factor is dropped (1 at the typical corner);
+    with them each factor takes its value from the dictionary.
+    """
+    import re
+
+    path = _model_path(model)
     text = path.read_text(errors="replace")
     start = text.find(".subckt npn13G2 ")
     if start < 0:
@@ -135,14 +144,57 @@ def npn13g2_ohmic(nx, model=None):
         raise kit.KitError(f"{path}: npn13G2 has no .ends")
     body = text[start:end]
     values = {}
-    for name in ("re", "rbx", "rbi", "nf"):
+    for name in names:
         match = re.search(rf"^\+\s*{name}\s*=\s*'?([^'\n]+?)'?\s*$", body, re.MULTILINE)
         if not match:
             raise kit.KitError(f"{path}: npn13G2 has no {name}")
-        # corner multipliers (vbic_re and the like) are 1 at the typical corner
-        expression = re.sub(r"\*vbic_\w+", "", match.group(1)).replace("Nx", repr(float(nx)))
+        expression = match.group(1)
+        if multipliers is None:
+            expression = re.sub(r"\*vbic_\w+", "", expression)
+        else:
+            for factor in re.findall(r"vbic_\w+", expression):
+                if factor not in multipliers:
+                    raise kit.KitError(f"{path}: no value for {factor} in {name}")
+            expression = re.sub(r"vbic_\w+", lambda found: repr(float(multipliers[found.group(0)])), expression)
+        expression = expression.replace("Nx", repr(float(nx)))
         try:
             values[name] = _arithmetic(expression)
         except (ValueError, SyntaxError) as error:
             raise kit.KitError(f"{path}: unparsed {name} = {match.group(1)}") from error
+    return values
+
+
+def npn13g2_ohmic(nx, model=None):
+    """Emitter and base series resistance (ohm) and ideality of one npn13G2, kit typical model."""
+    values = _npn13g2_values(nx, ("re", "rbx", "rbi", "nf"), model)
     return {"re": values["re"], "rb": values["rbx"] + values["rbi"], "nf": values["nf"]}
+
+
+def hbt_corner(section, library=None):
+    """The vbic_* multipliers of one section (hbt_typ, hbt_wcs, hbt_bcs) of the kit's cornerHBT.lib."""
+    import re
+
+    path = library or kit.kit_dir() / "libs.tech" / "ngspice" / "models" / "cornerHBT.lib"
+    if not path.is_file():
+        raise kit.KitError(f"corner library missing: {path}")
+    text = path.read_text(errors="replace")
+    match = re.search(rf"^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl\s+{re.escape(section)}\s*$",
+                      text, re.MULTILINE | re.IGNORECASE | re.DOTALL)
+    if not match:
+        raise kit.KitError(f"{path}: no section {section}")
+    factors = {}
+    for line in match.group(1).splitlines():
+        found = re.match(r"^\.param\s+(vbic_\w+)\s*=\s*(\S+)\s*$", line.strip(), re.IGNORECASE)
+        if found:
+            try:
+                factors[found.group(1)] = float(found.group(2))
+            except ValueError:
+                raise kit.KitError(f"{path}: unparsed {line.strip()}") from None
+    if not factors:
+        raise kit.KitError(f"{path}: section {section} sets no vbic_* factor")
+    return factors
+
+
+def npn13g2_parameters(nx, names, section="hbt_typ", model=None, library=None):
+    """Named npn13G2 parameters at Nx with the multipliers of one cornerHBT.lib section."""
+    return _npn13g2_values(nx, names, model, hbt_corner(section, library))

@@ -231,6 +231,18 @@ report says that it is generated and by what.
 |---|---|---|
 | `studies/quad_im3_sign.py` | `doc/studies/quad_im3_sign.rst` | does one modified quad change the sign of its IM3 with R_E, bias or coupling capacitor |
 | `studies/line_coupling_fd.py` | `doc/studies/line_coupling_fd.rst` | how far Metal3 lines over the substrate couple, by a 2-D finite-difference solve against the method of images and the sidewall plate |
+| `studies/quad_polarity.py` | `doc/studies/quad_polarity.rst` | which polarity and sizes of quad B cancel quad A's IM3 in the two-quad mixer, over the corners, with the voltage budget, faults, Monte Carlo and tail hold |
+
+The quad-polarity study keeps each stage's runs in `build/studies/quad_polarity/STAGE.json` and
+runs a stage only when its file is missing. `make study-quad-polarity` runs every stage in order
+and then writes the report. A stage is one `python3 studies/quad_polarity.py STAGE --jobs N`, and
+`report` writes the report from what the stages hold. All stages together take about 1000 ngspice
+runs (about 6 CPU-hours on this machine). The two-quad netlist and its bench are `studies/twoquad.py`.
+
+The hand analysis in `bout/analysis` holds the pair's closed forms (`pair.py`), the quad's closed
+gain (`quad.py`), a harmonic-balance model of one or two quads sharing the RF pin (`quad_model.py`,
+held to the one-quad ngspice bench in `tests/test_quad_model.py`), the voltage budget, tone level,
+R_E material and IREF law (`budget.py`), and the two-quad faults over the corners (`mixer.py`).
 
 ## Opening a test structure
 
