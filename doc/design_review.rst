@@ -211,3 +211,85 @@ by a study. Each names the run or test of this project that covers it.
      - Covered by case S3.
      - ``bout.measure.iip2`` with the choke correction and ``tests/test_measure.py``.
 
+
+Review of the chosen operating point
+------------------------------------
+
+The point chosen by the quad-polarity study was read by one reviewer who had no part in it, from
+the locked specification, the plan and a one-page summary of the choice (sizes, corner figures,
+cancellation, sensitivity, Monte Carlo, faults, tail hold, budget), and worked by arithmetic. Nine
+findings came back. The table gives each with what was done about it. None eased a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - finding and failing case
+     - severity
+     - proposed fix
+     - state
+   * - B1
+     - The cancellation is not robust. A 10 % change of I_B or R_EB leaves 4.7 to 6.2 dB, the
+       Monte Carlo median (17.5 dBm) is 4.1 dB over quad A alone and the worst sample 1.3 dB
+       under it. A 9.9 dB gain in IIP3 is a 0.10 residual of IM3, which 8.5 degrees of added
+       phase between the quads undoes.
+     - high
+     - Require 6 dB also at 10 % changes, at the Monte Carlo median, over 3 dB of LO and on the
+       extracted netlist, search for a wider null, and otherwise take the plan's route for no
+       qualifying point.
+     - Open. The point meets the plan's rule (6 dB at tt), and every binding row holds under
+       the changes and in all 40 samples. The stricter test is not met, and no search for a
+       wider null has been run. The figures stand in ``doc/studies/quad_polarity.rst``.
+   * - B2
+     - The tails' 1 % bound with self-heating fails in 9 of 10 rows, so the plan's fallback
+       applies as written, although resistive tails would move their current by -20 to +17 %
+       over temperature.
+     - medium
+     - Keep the mirror tails, but define V_tail,min without self-heating with 0.08 V of margin
+       at every corner, and add a row for the thermal slope.
+     - Taken in ``doc/ff_mixer.rst``: the budget is judged on the isothermal knee (at least
+       102 mV of margin), and the bound with self-heating is printed beside it as unmet.
+   * - B3
+     - The V_B replica fed from VCC moves V_B by 0.81 of any supply change, so a 5 % dip takes the
+       tail V_CE at -40 C to its knee. The ss, -40 C crossing is not run.
+     - medium
+     - Run ss at -40 C with the real replica and state a VCC tolerance.
+     - Open for the mixer's schematic and the crossing runs (``bout:study:crossings``).
+   * - B4
+     - Doubling R_EA lowers the gain by about 6.3 dB, below 8 dB at every corner, so the
+       degeneration fault can fail the gain row although it cannot fail IIP3.
+     - medium
+     - Point the fault at the gain row as well.
+     - Open for ``signoff/mixer.toml``: a second fault entry on the gain row, with the IIP3 entry
+       kept as a listed miss.
+   * - B5
+     - The long form of the tone bench, with levels 10 dB apart, puts IM3 at -35 dBm only 13 dB
+       over the odd-bin floor, so it reports a bound.
+     - medium
+     - Show a floor at least 17 dB lower in the long form first.
+     - Open for the tone bench's long form (review case R3).
+   * - B6
+     - The 20 pF bypass is oversized: 5 pF gave 23.2 dBm against 23.0 dBm.
+     - low
+     - Use 5 pF.
+     - Open. 5 pF has run at tt only, so 20 pF stays until the corners run with 5 pF.
+   * - B7
+     - The stated tail currents (5.5 and 0.42 mA) are not what was simulated (5.74 mA of supply
+       at tt, 2.69 mA per node of quad A), and the cancellation is quoted at the pins while the
+       corner table gives available power.
+     - low
+     - State the simulated currents and one basis.
+     - Taken: ``doc/ff_mixer.rst`` gives the simulated supply per corner and names the basis of
+       each IIP3.
+   * - B8
+     - A PTAT law in the next release reaches about 7 mA at 85 C.
+     - low
+     - Plan a partial-PTAT law or a lower I_A.
+     - Open for the PTAT bandgap cell.
+   * - B9
+     - The LO bias network and the V_B decoupling add time constants, and the tails' thermal
+       time constant after the LO start is not stated.
+     - low
+     - Size them under 22 ns or start from a saved LO-on state.
+     - Open for the mixer's schematic and tone bench.

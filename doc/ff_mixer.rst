@@ -50,8 +50,10 @@ frequencies. With 20 pF the two quads' IM3 never lined up closer than about 20 d
 cancellation stayed near 3 dB. 1.5 pF brings them into line. V_B sits at 1.13 V so that every
 tail clears its knee at every corner, which the first cuts at 1.0 V did not.
 
-Figures of the chosen point from the study's corner runs (stage ``chosen_corners``, two tones at
--25 and -22 dBm, the lower IIP3 given):
+The currents above are the design values. In the runs the tails delivered 2.69 mA per node of
+quad A and 0.21 mA per node of quad B, and the supply current of the table includes the
+reference. Figures of the chosen point from the study's corner runs (stage ``chosen_corners``,
+two tones at -25 and -22 dBm, the lower IIP3 given, IIP3 in available power of each tone):
 
 .. list-table::
    :header-rows: 1
@@ -97,13 +99,18 @@ At tt the IIP3 referred to the RF pins is 23.4 dBm against 13.4 dBm for quad A a
 path replaced by its impedance), so the cancellation adds 9.9 dB (stage ``cuts``). The null is
 narrow: a 10 % change of I_B or of R_EB leaves 4.7 to 6.2 dB of cancellation and 17.7 to
 19.2 dBm (stage ``sensitivity``), and 40 mismatch samples at tt gave 12.1 to 24.2 dBm (stage
-``mc``), every one above the 0 dBm of the yield row. The
+``mc``), every one above the 0 dBm of the yield row but with a median only 4.1 dB over quad A
+alone. The point meets the plan's selection rule, which asks for 6 dB at tt, but not the stricter
+test of review case B1. The
 figures are those of the schematic without the V_B replica and the LO coupling, which the
 mixer's own schematic adds.
 
-The voltage budget holds with the tails' isothermal knee and the switches' base-collector limit
-at every corner. The tails' 1 % current bound with the kit's self-heating, which is the thermal
-slope of their own dissipation, is met in one row of ten and is reported unmet in the study.
+The voltage budget is judged on the tails' isothermal knee, the least V_CE at which the current
+lies within 1 % of its value at 0.5 V with the kit's self-heating switched off, with at least
+80 mV of margin, and on the switches' base-collector limit. Both hold at every corner (102 mV and
+361 mV of margin). The same 1 % bound with self-heating measures the thermal slope of the tail's
+own dissipation, not its knee. It is met in one row of ten and is printed beside it as unmet
+(review case B2).
 IREF is constant in this release, because a PTAT law at this current would reach 7 mA at 85 C.
 R_E is rppd, whose g_m R_E stays within 0.2 % under the PTAT cell of the next release.
 
