@@ -12,7 +12,7 @@ KIT := $(PDK_ROOT)/$(PDK)
 CELLS := $(patsubst layout/%.py,%,$(wildcard layout/ts_*.py))
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard bout/*.py bout/*/*.py)
-CONFIGS := signoff/primitives.toml
+CONFIGS := signoff/primitives.toml signoff/mixer.toml
 
 # bash's time counts the CPU of every process that signoff waits for
 export TIMEFORMAT := signoff CPU time: %U s user, %S s system, %R s wall

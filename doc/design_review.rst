@@ -34,8 +34,10 @@ fix. A row marked open names the step of the plan that will cover it.
      - high
      - One 1.2 V source feeds VCC, both bias tees and IREF, and ``dc.idd_ma`` is its current
        alone, averaged over whole LO periods.
-     - Open. A test of the figure against a hand sum of tails, reference and replica within 5 %
-       comes with the supply-current bench (release 0.2).
+     - ``dc.idd_ma`` of ``signoff/mixer.toml`` is the current of the bench's one 1.2 V source,
+       which feeds VCC, both bias tees and IREF. ``tests/test_mixer_benches.py`` holds it at tt
+       (5.94 mA) to a hand sum within 5 %: 5.62 mA of tails (27.5 units of 0.21 mA with a beta of
+       997), 0.21 mA of reference and 0.20 mA of replica, 6.03 mA in all.
    * - R3
      - The rule that the floor lie 20 dB under IM3 voided runs where cancellation works best
        (IM3 88 dB under the fundamental at +14 dBm IIP3 and -30 dBm per tone).
@@ -43,10 +45,12 @@ fix. A row marked open names the step of the plan that will cover it.
      - The tone level is set so that the predicted IM3 lies 30 dB above the floor. Where IM3 is
        within 20 dB of the floor, a lower bound is reported. Only an off-bin tone or a window that
        is not whole voids a run.
-     - Partly. ``tests/test_measure.py`` holds synthetic spectra with the IM3 product 19.5 dB and
-       20.5 dB above the odd-bin floor, reported as the bound and as measured. The degenerated
-       pair's bench prints its floor (about 130 dB under the fundamentals). The long-form
-       agreement report comes with the two-tone bench (release 0.2).
+     - ``tests/test_measure.py`` holds synthetic spectra with the IM3 product 19.5 dB and
+       20.5 dB above the odd-bin floor, reported as the bound and as measured. Every run of the
+       mixer's tone bench prints its floor, about 150 dB under the fundamental. The long form
+       (``doc/studies/tone_long_form.rst``, half the step and a tenth of the reltol, two levels
+       10 dB apart) agrees with the short form within 1 dB of IM3 at tt, after the short form's
+       reltol was tightened to 1e-4 (with the default it lay 1.9 dB off).
    * - R4
      - The extracted netlist dropped the wire and via resistance that adds 10 to 30 ohm to a
        75 ohm R_E, because signoff's pex keeps capacitance only and Magic's resistance extraction
@@ -71,17 +75,20 @@ fix. A row marked open names the step of the plan that will cover it.
        the IF DC split leaked into every bin.
      - medium
      - The choke is 10 uH (21 ns) and every transient starts from the operating point.
-     - Open. Every two-tone run prints its odd-bin floor (release 0.2).
+     - Every two-tone run prints its odd-bin floor. At the mixer's tone levels, 220 ns of
+       settling left the decay of the LO start's IF step 20 dB over the IM3 in mismatch samples,
+       so the tone bench opens its window after 440 ns (twenty time constants), where the floor
+       lies about 150 dB under the fundamental.
    * - R6
      - The CPU budget did not close: 55 tone runs at 3 CPU-minutes exceed the 60 minute limit of
        CI on two cores before any other bench.
      - high
      - Counts sized to about 64 CPU-minutes, one tone level per run in CI, 200 ns windows and
        40 CPU-seconds per extracted tone run as the target. Runs are shortened before counts.
-     - Partly. ``make signoff`` prints the CPU time of each signoff run, and CI prints it. Every
+     - ``make signoff`` prints the CPU time of each signoff run, and CI prints it. Every
        ``.spiceinit`` the project writes ends in ``set num_threads=1`` (``bout.spice``), which
-       ``tests/test_spice.py`` reads back from a run. The bench timings come with the mixer
-       benches (release 0.2).
+       ``tests/test_spice.py`` reads back from a run. Every mixer bench prints ngspice's analysis
+       time (``analysis_s``), and ``doc/ff_mixer.rst`` keeps the count with the measured times.
    * - R7
      - The planted IIP3 faults might not fail the row. Doubling R_EA can move quad A toward its
        own null, and with equal currents the bias swap changes nothing.
@@ -138,7 +145,9 @@ that follow from them are written in ``doc/ff_mixer.rst``.
      - ``bout.measure.iip3_two_levels`` and its tests, which include this example and two
        bounds given in both orders. The
        degenerated pair's bench uses it, with a spread row at every corner. The mixer's tone
-       bench is open, ``mixer:review:two_level_iip3``.
+       bench runs two levels 3 dB apart at every corner and its project row
+       ``iip3_level_spread`` fails a spread over 1 dB. The chosen point showed the case: 3.1 dB
+       of spread at -31 and -34 dBm, so the levels were lowered to -37 and -40 dBm.
    * - S3
      - The bench choke makes IIP2 read 1.9 dB high. At 10 MHz the 10 uH choke (628 ohm) shunts
        the 470 ohm load, so IM2 reads low while the fundamentals at 110 and 120 MHz barely
@@ -146,8 +155,8 @@ that follow from them are written in ``doc/ff_mixer.rst``.
      - medium
      - The IM2 amplitude is scaled by the magnitude of 1 + R/(j 2 pi f L) before IIP2.
      - ``bout.measure.iip2`` and its tests, including the 38.5 dBm sample and the two
-       fundamentals in both orders. The mixer's tone
-       bench is open, ``mixer:review:iip2_choke``.
+       fundamentals in both orders. The mixer's tone bench computes IIP2 that way
+       (``benches/mixer_tone.py``).
 
 Review of the quad-polarity change
 ----------------------------------
@@ -268,7 +277,8 @@ findings came back. The table gives each with what was done about it. None eased
        over the odd-bin floor, so it reports a bound.
      - medium
      - Show a floor at least 17 dB lower in the long form first.
-     - Open for the tone bench's long form (review case R3).
+     - Taken. With 440 ns of settling the long form's floor lies 168 dB under the fundamental,
+       and IM3 at its lower level is measured, not bounded (``doc/studies/tone_long_form.rst``).
    * - B6
      - The 20 pF bypass is oversized: 5 pF gave 23.2 dBm against 23.0 dBm.
      - low
@@ -292,4 +302,7 @@ findings came back. The table gives each with what was done about it. None eased
        time constant after the LO start is not stated.
      - low
      - Size them under 22 ns or start from a saved LO-on state.
-     - Open for the mixer's schematic and tone bench.
+     - Taken in the schematic: the LO bias (2 kohm with 2 pF) is 4 ns, the V_B decoupling (5 pF
+       on about 290 ohm) 1.5 ns, and the kit's thermal network of an npn13G2 (rth times cth) about
+       5 ns at Nx = 1 and 4. The slowest pole is the chokes' 21 ns, and the tone bench settles
+       for twenty of it (``doc/ff_mixer.rst``).

@@ -1,10 +1,113 @@
 ff_mixer
 ========
 
-The block is not drawn yet. This page holds the decisions that its schematic, benches and hand
-analysis follow. The circuit and its ports are those of the architecture: two modified switching
-quads A and B fed in parallel from one RF and one LO port, npn13G2 mirror tails, rppd degeneration
-in one interdigitated array, cap_cmim coupling capacitors.
+The mixer is drawn as a schematic (``xschem/ff_mixer.sch``, written by ``xschem/ff_mixer_sch.py``)
+and judged by ``signoff run signoff/mixer.toml`` on its netlist, ``netlists/ff_mixer.spice``, until
+the layout exists. Two modified switching quads A and B are fed in parallel from one RF and one
+LO port, their collectors joined at the IF outputs with B's crossed. The block contains npn13G2,
+rppd and cap_cmim only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - function
+   * - VCC, GND
+     - 1.2 V supply and ground
+   * - RFP, RFN
+     - RF input, AC-coupled on chip
+   * - LOP, LON
+     - LO input, AC-coupled on chip, -8.1 dBm available from 50 ohm per side for 0.166 V peak
+       per side at the switch bases
+   * - IFP, IFN
+     - IF outputs at the joined collectors, which need a DC path to VCC outside the block (2.7 to
+       3.0 mA each)
+   * - IREF
+     - 0.21 mA into the tail mirror's reference, at 0.77 to 0.87 V over the corners
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - devices
+   * - RF coupling
+     - C_A 20 pF per side as four 5 pF cap_cmim, C_B 1.5 pF per side
+   * - R_E array
+     - rppd units of w = 2 um and l = 1 um (164.6 ohm): R_EA four in parallel (41.2 ohm),
+       R_EB two in series (329 ohm), one dummy at each row end
+   * - quad A
+     - four npn13G2 Nx = 4
+   * - quad B
+     - four npn13G2 Nx = 1, collectors crossed at the IF
+   * - tail mirror
+     - one Nx = 1 reference on IREF, A's tails Nx 10, 2 and 1 per node, B's Nx 1 per node,
+       20 pF (four 5 pF cap_cmim) from the mirror base to GND
+   * - V_B replica
+     - npn13G2 Nx = 1 diode over 1.7 kohm rppd, fed from VCC through 350 ohm rppd, 5 pF to GND;
+       V_B is 1.13 V
+   * - LO coupling
+     - 2 pF per side, 2 kohm rppd from V_B to each base node
+   * - IF filter
+     - 0.5 pF from each IF output to GND
+
+Results on the schematic
+------------------------
+
+``signoff run signoff/mixer.toml`` on the schematic netlist gave these figures, with the margin
+to each binding row in brackets. The Monte Carlo yield at tt is 1.0 (40 of 40 samples at 0 dBm or
+more). Every row stands open in ``signoff/pending`` until the layout exists, because signoff holds
+a row open while its cell has no layout. The stretch IIP2 row reads 36.3 to 69.9 dBm over the 40
+samples, five of them under 40 dBm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row (limit)
+     - tt
+     - slow_hot
+     - fast_cold
+     - hbt_slow_res_fast
+     - hbt_fast_res_slow
+   * - supply (mA) (at most 7)
+     - 5.94 (+1.06)
+     - 5.70 (+1.30)
+     - 5.99 (+1.01)
+     - 5.81 (+1.19)
+     - 6.02 (+0.98)
+   * - gain 2.4 GHz (dB) (at least 8)
+     - 12.47 (+4.47)
+     - 11.34 (+3.34)
+     - 13.66 (+5.66)
+     - 12.57 (+4.57)
+     - 12.35 (+4.35)
+   * - flatness (dB) (at most 3)
+     - 0.02 (+2.98)
+     - 0.03 (+2.97)
+     - 0.01 (+2.99)
+     - 0.03 (+2.97)
+     - 0.01 (+2.99)
+   * - IIP3 (dBm) (at least 5)
+     - 21.17 (+16.17)
+     - 17.93 (+12.93)
+     - 26.08 (+21.08)
+     - 20.19 (+15.19)
+     - 21.42 (+16.42)
+   * - return loss 2.4 GHz (dB) (at least 10)
+     - 29.44 (+19.44)
+     - 23.39 (+13.39)
+     - 23.30 (+13.30)
+     - 28.54 (+18.54)
+     - 28.05 (+18.05)
+   * - return loss 5.8 GHz (dB) (at least 10)
+     - 34.67 (+24.67)
+     - 24.01 (+14.01)
+     - 24.47 (+14.47)
+     - 32.27 (+22.27)
+     - 31.03 (+21.03)
+
+The project's own rows hold at every corner: the two tone levels agree within 0.09 dB, the IREF
+pin sits at 0.77 to 0.87 V, the tails keep at least 0.273 V of V_CE, and the switches' V_BC and
+V_CE stay under 0.124 V and 0.944 V.
 
 Quad polarity and operating point
 ---------------------------------
@@ -122,14 +225,65 @@ model), which still passes the +5 dBm row. The degeneration fault therefore cann
 design, and it stays in the fault list as a listed miss; the design is not changed to catch it.
 Swapping the bias ratio gives -9 to -11 dBm at every corner and fails the row.
 
-Two tone levels
----------------
+Tone bench
+----------
 
-The tone bench runs at every locked corner at two levels 3 dB apart. The lower IIP3 of the two
-is reported, and a difference of more than 1 dB fails the run, because a cancelling mixer can
-show a null at one level where fifth-order products offset the third-order residue. The
-arithmetic is ``bout.measure.iip3_two_levels``. The mismatch samples are repeated at the lower
-level outside CI.
+The tone bench (``benches/mixer_tone.sp``, run by ``benches/mixer_tone_run.py`` and measured by
+``benches/mixer_tone.py``) runs two tones at -37 and -40 dBm per tone at each corner. The lower
+IIP3 of the two levels is reported, and the project row ``iip3_level_spread`` fails a spread over
+1 dB, because a cancelling mixer can show a null at one level where fifth-order products offset
+the third-order residue. The chosen point shows exactly that. At -22 and -25 dBm, where the study
+ran, and at -31 and -34 dBm its two levels differed by up to 3.1 dB at one corner, so the levels
+were lowered as far as the hand-analysis rule (IM3 30 dB over the odd-bin floor) allows. A
+mismatch sample runs the lower level alone, because it only feeds the yield and IIP2 rows.
+
+Three numerical settings are fixed by the long form (``doc/studies/tone_long_form.rst``), which
+puts the third-order IIP3 at tt at 21.2 dBm at -37 and at 21.1 dBm at -47 dBm:
+
+- With ngspice's default reltol and a 5 ps step, IM3 at tt lay 1.9 dB from the long form's. The
+  deck sets reltol = 1e-4.
+- At fast_cold, where the null is deepest, a 5 ps step left IM3 10 dB over the long form's, and the
+  two levels 4.7 dB apart. With 2.5 ps they agree within 1 dB, so the step is 2.5 ps.
+- After ten time constants of the chokes (220 ns), the decay of the IF step that the LO start
+  leaves in a mismatch sample lay 20 dB over the IM3 at the lower level, and three samples read
+  as bounds under 0 dBm. The window opens after twenty time constants (440 ns), where the odd-bin
+  floor lies 140 to 165 dB under the fundamental. 330 ns left it 25 dB under the IM3.
+
+Each tone run is therefore 640 ns, over the plan's 420 ns, and the count below replaces the
+plan's with the analysis times that the benches printed in one signoff run on this machine. The
+whole is about 82 CPU-minutes, which two cores finish in about 45 minutes of CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - work in CI
+     - runs
+     - CPU each
+     - CPU total
+   * - tone at two levels, corners
+     - 5
+     - 70 to 89 s
+     - 6.4 min
+   * - tone at one level, mismatch samples
+     - 40
+     - 68 to 93 s
+     - 55 min
+   * - gain, 2.4 and 5.8 GHz
+     - 5
+     - 25 to 39 s
+     - 2.6 min
+   * - match and dc
+     - 10
+     - 13 to 17 s (dc), under 0.1 s (match)
+     - 1.3 min
+   * - the mixer's signoff run
+     -
+     -
+     - 73 min (user CPU of ``signoff run signoff/mixer.toml``, 10 min on eight cores)
+   * - the primitives' signoff run, pytest, own checks
+     -
+     -
+     - about 9 min (4.2 min of it the primitives' signoff run)
 
 IIP2 and the bias-tee choke
 ---------------------------

@@ -140,6 +140,21 @@ The plain wires run from their IN label to the top pad of a rsil unit of their o
 The Metal1 wire lies directly on the pad. The Metal3 wire comes off a Metal1 pin through 4 by 4
 arrays of Via1 and Via2 and lands on the pad through rows of four.
 
+## Mixer
+
+`ff_mixer` is drawn in `xschem/ff_mixer.sch` (written by `xschem/ff_mixer_sch.py`) and netlisted
+into `netlists/ff_mixer.spice` by `make netlists`. `signoff/mixer.toml` judges it on that netlist
+at every locked corner and on 40 mismatch samples until the layout exists, so its rows read "met
+on the schematic" and stand in `signoff/pending` as waiting for the layout. The decisions, the
+figures and the CPU count are in `doc/ff_mixer.rst`.
+
+| bench | deck | figures |
+|---|---|---|
+| tone | `benches/mixer_tone.sp`, post `benches/mixer_tone.py` | IIP3 at two levels 3 dB apart (the lower), their spread, the yield flag, IIP2 with the choke correction, odd-bin floor |
+| gain | `benches/mixer_gain.sp`, post `benches/mixer_gain.py` | conversion gain at 2.4 and 5.8 GHz at the RF pins, flatness |
+| match | `benches/mixer_match.sp` | return loss at 2.4 and 5.8 GHz against 100 ohm, input impedance |
+| dc | `benches/mixer_dc.sp` | supply current with the LO on, IREF pin and V_B, tail headroom, switch V_BC and V_CE over an LO period |
+
 ## Own checks
 
 Each check reads a GDS and the intent written beside it, prints one line per finding with its
@@ -231,6 +246,7 @@ report says that it is generated and by what.
 |---|---|---|
 | `studies/quad_im3_sign.py` | `doc/studies/quad_im3_sign.rst` | does one modified quad change the sign of its IM3 with R_E, bias or coupling capacitor |
 | `studies/line_coupling_fd.py` | `doc/studies/line_coupling_fd.rst` | how far Metal3 lines over the substrate couple, by a 2-D finite-difference solve against the method of images and the sidewall plate |
+| `studies/tone_long_form.py` | `doc/studies/tone_long_form.rst` | do the tone bench's step and reltol hold against half the step and a tenth of the reltol |
 | `studies/quad_polarity.py` | `doc/studies/quad_polarity.rst` | which polarity and sizes of quad B cancel quad A's IM3 in the two-quad mixer, over the corners, with the voltage budget, faults, Monte Carlo and tail hold |
 
 The quad-polarity study keeps each stage's runs in `build/studies/quad_polarity/STAGE.json` and
