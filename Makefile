@@ -12,12 +12,11 @@ KIT := $(PDK_ROOT)/$(PDK)
 CELLS := $(patsubst layout/%.py,%,$(wildcard layout/ts_*.py))
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard bout/*.py bout/*/*.py)
-CONFIGS := signoff/primitives.toml signoff/mixer.toml
 
 # bash's time counts the CPU of every process that signoff waits for
 export TIMEFORMAT := signoff CPU time: %U s user, %S s system, %R s wall
 
-.PHONY: all layouts extract signoff test pytest check-centroid check-rings check-paths clean study-quad-im3 study-quad-polarity
+.PHONY: all layouts extract signoff signoff-primitives signoff-mixer test test-jobs test-chain pytest check-centroid check-rings check-paths clean study-quad-im3 study-quad-polarity
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -57,16 +56,28 @@ PATH_CELLS := ts_hbt_quad_nx1 ts_hbt_quad_nx4 ts_degenerated_pair_re100 ts_degen
 check-paths: $(PATH_CELLS:%=build/extract/%.spice)
 	$(PYTHON) -m bout.checks.paths $(PATH_CELLS:%=build/gds/%.gds)
 
-signoff: layouts extract built-netlists benches/.spiceinit
-	@for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		time $(SIGNOFF) run $$config || exit $$?; \
-	done
+signoff: signoff-primitives signoff-mixer
+
+signoff-primitives: layouts extract built-netlists benches/.spiceinit
+	@echo "== signoff run signoff/primitives.toml"
+	time $(SIGNOFF) run signoff/primitives.toml
+
+signoff-mixer: built-netlists benches/.spiceinit
+	@echo "== signoff run signoff/mixer.toml"
+	time $(SIGNOFF) run signoff/mixer.toml
 
 pytest: layouts
 	$(PYTHON) -m pytest -q tests
 
-test: pytest check-centroid check-rings check-paths check-rules signoff
+# two jobs: the mixer's signoff run, which needs no layout, starts at once beside the chain of
+# drawing, pytest, the own checks and the primitives' signoff run, which keep their order
+test:
+	$(MAKE) --jobs=2 --output-sync=target test-jobs
+
+test-jobs: signoff-mixer test-chain
+
+test-chain: pytest check-centroid check-rings check-paths check-rules
+	$(MAKE) signoff-primitives
 
 clean:
 	rm -rf build benches/.spiceinit

@@ -37,6 +37,8 @@ linearize
 let vif = v(ifp) - v(ifn)
 let vpin = v(rfp) - v(rfn)
 wrdata gain_2g4.txt vif vpin
+* reset clears ngspice's analysis time, so the first run's time is printed here
+rusage time
 
 alterparam frf = 5.8g
 alterparam flo = 5.7g

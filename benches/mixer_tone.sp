@@ -45,6 +45,8 @@ linearize
 let vif = v(ifp) - v(ifn)
 let vpin = v(rfp) - v(rfn)
 wrdata tone_high.txt vif vpin
+* reset clears ngspice's analysis time, so the first run's time is printed here
+rusage time
 
 alterparam scale = 0.70795
 reset

@@ -15,9 +15,13 @@ CORNERS = {
     "fast_cold": (("bcs", "bcs", "bcs"), -40.0),
     "hbt_slow_res_fast": (("wcs", "bcs", "typ"), 27.0),
     "hbt_fast_res_slow": (("bcs", "wcs", "typ"), 27.0),
-    # the two crossings run once outside CI
+    # the crossings run once outside CI
     "slow_cold": (("wcs", "wcs", "wcs"), -40.0),
     "fast_hot": (("bcs", "bcs", "bcs"), 85.0),
+    "hbt_slow_res_fast_cold": (("wcs", "bcs", "typ"), -40.0),
+    "hbt_slow_res_fast_hot": (("wcs", "bcs", "typ"), 85.0),
+    "hbt_fast_res_slow_cold": (("bcs", "wcs", "typ"), -40.0),
+    "hbt_fast_res_slow_hot": (("bcs", "wcs", "typ"), 85.0),
 }
 LOCKED_CORNERS = ("tt", "slow_hot", "fast_cold", "hbt_slow_res_fast", "hbt_fast_res_slow")
 

@@ -147,7 +147,11 @@ that follow from them are written in ``doc/ff_mixer.rst``.
        degenerated pair's bench uses it, with a spread row at every corner. The mixer's tone
        bench runs two levels 3 dB apart at every corner and its project row
        ``iip3_level_spread`` fails a spread over 1 dB. The chosen point showed the case: 3.1 dB
-       of spread at -31 and -34 dBm, so the levels were lowered to -37 and -40 dBm.
+       of spread at -31 and -34 dBm, so the levels were lowered to -37 and -40 dBm. The 40
+       mismatch samples, which run at -40 dBm alone, ran again at -43 dBm
+       (``doc/studies/monte_carlo.rst``). Ten spread over 1 dB at the bench's 2.5 ps step, and on
+       the three widest the long form agreed within 0.8 dB, so the spread there is step error
+       brought by the LO at the IF. The other seven were not run in the long form.
    * - S3
      - The bench choke makes IIP2 read 1.9 dB high. At 10 MHz the 10 uH choke (628 ohm) shunts
        the 470 ohm load, so IM2 reads low while the fundamentals at 110 and 120 MHz barely
@@ -264,14 +268,19 @@ findings came back. The table gives each with what was done about it. None eased
        tail V_CE at -40 C to its knee. The ss, -40 C crossing is not run.
      - medium
      - Run ss at -40 C with the real replica and state a VCC tolerance.
-     - Open for the mixer's schematic and the crossing runs (``bout:study:crossings``).
+     - Taken. ``studies/crossings.py`` ran ss at -40 C on the mixer's schematic with the replica,
+       at 1.2 V and 5 and 10 % under it (``doc/studies/crossings.rst``). The tails keep 0.252,
+       0.202 and 0.151 V of V_CE, so the stated tolerance is 5 % under 1.2 V; at 10 % under it the
+       tail headroom row misses while gain and IIP3 move by less than 0.1 dB.
    * - B4
      - Doubling R_EA lowers the gain by about 6.3 dB, below 8 dB at every corner, so the
        degeneration fault can fail the gain row although it cannot fail IIP3.
      - medium
      - Point the fault at the gain row as well.
-     - Open for ``signoff/mixer.toml``: a second fault entry on the gain row, with the IIP3 entry
-       kept as a listed miss.
+     - Taken. ``signoff/mixer.toml`` holds the fault ``degeneration_doubled_gain`` on the gain
+       row beside ``degeneration_doubled`` on the IIP3 row, both from one schematic patch
+       (``signoff/faults/degeneration_doubled.patch``). The IIP3 entry stays as a listed miss in
+       ``signoff/pending``.
    * - B5
      - The long form of the tone bench, with levels 10 dB apart, puts IM3 at -35 dBm only 13 dB
        over the odd-bin floor, so it reports a bound.

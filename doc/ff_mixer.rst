@@ -57,7 +57,7 @@ Results on the schematic
 to each binding row in brackets. The Monte Carlo yield at tt is 1.0 (40 of 40 samples at 0 dBm or
 more). Every row stands open in ``signoff/pending`` until the layout exists, because signoff holds
 a row open while its cell has no layout. The stretch IIP2 row reads 36.3 to 69.9 dBm over the 40
-samples, five of them under 40 dBm.
+samples, five of them under 40 dBm, and the stretch noise row reads 15.0 dB.
 
 .. list-table::
    :header-rows: 1
@@ -108,6 +108,53 @@ samples, five of them under 40 dBm.
 The project's own rows hold at every corner: the two tone levels agree within 0.09 dB, the IREF
 pin sits at 0.77 to 0.87 V, the tails keep at least 0.273 V of V_CE, and the switches' V_BC and
 V_CE stay under 0.124 V and 0.944 V.
+
+Mismatch
+--------
+
+The yield row runs the tone bench at -40 dBm per tone on 40 fixed-seed mismatch samples at tt
+and 1.2 V (ngspice seeds 1 to 40). Three stretch rows of ``signoff/mixer.toml`` print the IIP3
+distribution of the same runs. In ``signoff run signoff/mixer.toml`` on the schematic every
+sample reads at least 12.90 dBm (seed 30), the mean is 18.86 dBm and the mean less three sigma
+11.43 dBm, so sigma is 2.47 dB. No sample lies under +5 dBm, and the yield is 1.0.
+
+``studies/monte_carlo.py`` ran the same seeds again (``doc/studies/monte_carlo.rst``), which
+reproduces signoff's figures, and added each sample's ratios. The kit's 10 % area sigma on every
+npn13G2 moves I_B/I_A by up to 34 % on one side, because quad B's tail is a single Nx = 1 device
+against a single Nx = 1 reference, while R_EB/R_EA moves by 2.2 % at most. Four of the six
+lowest samples have the current ratio moved by more than 25 % on one side.
+
+The same study found that the samples' figures are low readings. Mismatch unbalances the quads,
+so the LO reaches the IF output at up to 13 dB over the IF fundamental, and the 2.5 ps step's
+error on that component falls on the product bins. On the three samples whose two levels
+disagreed most (up to 4.5 dB), the long form (1.25 ps, reltol 1e-5) read 3.2 to 6.3 dB higher and
+its two levels agreed within 0.8 dB. The odd-bin floor does not show this error. A 5 ps step,
+tried to halve the samples' CPU time, read up to 16.8 dB low, so the samples keep 2.5 ps. The
+rerun at -43 dBm (review row S2) is reported there with the same caveat.
+
+Noise
+-----
+
+The noise bench (``doc/mixer_noise.rst``) gives a DSB noise figure of 15.0 dB at tt in
+``signoff run signoff/mixer.toml``, under the 18 dB stretch row. ``studies/noise_contributors.py``
+(``doc/studies/noise_contributors.rst``) puts 74 % of the IF output noise on the tail devices,
+18 % on quad A, 9 % on R_E and about 3 % each on the loads, the source and quad B.
+
+Corner crossings and supply
+---------------------------
+
+The specification allows the corners to cross. ``studies/crossings.py`` ran the four benches once
+on the schematic netlist at slow and cold (wcs, -40 C), fast and hot (bcs, 85 C), and with the
+transistors and the resistors on opposite sides at -40 C and at 85 C, all at 1.2 V
+(``doc/studies/crossings.rst``). No row misses at any crossing. The least margins are the tails'
+V_CE at slow and cold (0.252 V against 0.19 V), the IIP3 at hbt_slow_res_fast at 85 C
+(17.4 dBm) and the gain at slow and cold (11.9 dB).
+
+The V_B replica is fed from VCC, so V_B follows the supply and the tails lose headroom when it
+sags. The same study ran slow and cold again at 1.14 V and 1.08 V. Gain, IIP3, match and supply
+current move by less than 0.1 dB or 0.1 mA, but the tails' least V_CE falls to 0.202 V and 0.151 V.
+The block therefore holds every row down to 5 % under 1.2 V, and at 10 % under it the tails
+reach their knee at -40 C although the RF figures still hold.
 
 Quad polarity and operating point
 ---------------------------------
@@ -220,10 +267,35 @@ R_E is rppd, whose g_m R_E stays within 0.2 % under the PTAT cell of the next re
 Planted faults
 --------------
 
-Doubling R_EA drops IIP3 furthest, to 8.1 dBm at fast_cold in the two-quad runs (8.7 dBm in the
-model), which still passes the +5 dBm row. The degeneration fault therefore cannot fail this
-design, and it stays in the fault list as a listed miss; the design is not changed to catch it.
-Swapping the bias ratio gives -9 to -11 dBm at every corner and fails the row.
+The schematic faults of ``signoff/mixer.toml`` are patches of ``xschem/ff_mixer_sch.py``, whose
+build redraws the schematic and its netlist. Signoff then runs the named row at every corner on
+the planted copy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - patch
+     - row
+     - result
+   * - ``degeneration_doubled``
+     - two of the four R_EA units on each side tied to GND
+     - IIP3
+     - 8.64 to 9.84 dBm, not caught (listed miss)
+   * - ``degeneration_doubled_gain``
+     - the same patch
+     - gain
+     - 6.09 to 8.02 dB, caught at four corners
+   * - ``bias_ratio_swapped``
+     - the tails of quads A and B trade collectors
+     - IIP3
+     - -10.09 to -9.05 dBm, caught at every corner
+
+The figures come from the planted runs of ``signoff run signoff/mixer.toml`` on the schematic.
+Doubling R_EA lowers IIP3 by about 12 dB but leaves it over the +5 dBm
+row, so the degeneration fault cannot fail this design on IIP3. It stands in ``signoff/pending``
+and the design is not changed to catch it. The same patch costs about 6 dB of gain and fails the
+gain row (review case B4). The layout halves of both faults wait for the layout.
 
 Tone bench
 ----------
@@ -238,7 +310,9 @@ were lowered as far as the hand-analysis rule (IM3 30 dB over the odd-bin floor)
 mismatch sample runs the lower level alone, because it only feeds the yield and IIP2 rows.
 
 Three numerical settings are fixed by the long form (``doc/studies/tone_long_form.rst``), which
-puts the third-order IIP3 at tt at 21.2 dBm at -37 and at 21.1 dBm at -47 dBm:
+runs the bench's deck with a 1.25 ps step and reltol = 1e-5 at tt and fast_cold. It puts IIP3 at
+21.18 dBm at both -37 and -47 dBm at tt and at 26.09 dBm at fast_cold, and the bench's 2.5 ps
+reads IM3 within 0.17 dB of it at both corners:
 
 - With ngspice's default reltol and a 5 ps step, IM3 at tt lay 1.9 dB from the long form's. The
   deck sets reltol = 1e-4.
@@ -248,6 +322,10 @@ puts the third-order IIP3 at tt at 21.2 dBm at -37 and at 21.1 dBm at -47 dBm:
   leaves in a mismatch sample lay 20 dB over the IM3 at the lower level, and three samples read
   as bounds under 0 dBm. The window opens after twenty time constants (440 ns), where the odd-bin
   floor lies 140 to 165 dB under the fundamental. 330 ns left it 25 dB under the IM3.
+- In a mismatch sample the LO reaches the IF output, and 2.5 ps reads IIP3 3 to 6 dB low on the
+  samples run in the long form, with no sign in the odd-bin floor (see Mismatch). The samples keep
+  2.5 ps, because the long form would more than double their CPU time and the low reading is on
+  the safe side of the yield row.
 
 Each tone run is therefore 640 ns, over the plan's 420 ns, and the count below replaces the
 plan's with the analysis times that the benches printed in one signoff run on this machine. The

@@ -17,7 +17,7 @@ the packages of `pyproject.toml` (`python3 -m pip install numpy scipy klayout py
 Two commands do all the rest on a fresh machine:
 
     make          # draws every cell, writes the netlists and runs signoff on every configuration
-    make test     # pytest and the own checks, then signoff
+    make test     # pytest, the own checks and signoff, the mixer's signoff run beside the rest
 
 `.ci/run` installs what it uses and calls `make test`.
 
@@ -154,6 +154,10 @@ figures and the CPU count are in `doc/ff_mixer.rst`.
 | gain | `benches/mixer_gain.sp`, post `benches/mixer_gain.py` | conversion gain at 2.4 and 5.8 GHz at the RF pins, flatness |
 | match | `benches/mixer_match.sp` | return loss at 2.4 and 5.8 GHz against 100 ohm, input impedance |
 | dc | `benches/mixer_dc.sp` | supply current with the LO on, IREF pin and V_B, tail headroom, switch V_BC and V_CE over an LO period |
+| noise | command `benches/mixer_noise.py` | DSB noise figure at 2.4 GHz at tt from random sources sized against `.noise` (`doc/mixer_noise.rst`) |
+
+The tone bench also runs on the 40 samples, where the yield row and three stretch rows read the
+IIP3 distribution (worst, mean, mean less three sigma).
 
 ## Own checks
 
@@ -233,6 +237,15 @@ signoff applies to a copy of the project before it rebuilds the layouts.
 | `collector_emitter_short` | Q1's collector strapped to its emitter on Metal2 in `hbt_quad` | lvs |
 | `rppd_contact_spacing` | a contact 0.15 um from the SalBlock of the first rppd unit of every `resistor_array` | drc (the kit's Sal.e, 0.20 um) |
 
+`signoff/mixer.toml` lists the mixer's schematic faults, patches of `xschem/ff_mixer_sch.py` that
+signoff applies before it redraws the schematic and its netlist (`doc/ff_mixer.rst`).
+
+| fault | patch | must fail |
+|---|---|---|
+| `degeneration_doubled` | two of the four R_EA units on each side tied to GND | the IIP3 row (not caught, listed in `signoff/pending`) |
+| `degeneration_doubled_gain` | the same patch | the gain row |
+| `bias_ratio_swapped` | the tails of quads A and B trade collectors | the IIP3 row |
+
 Each drawing runs with its own TMPDIR, in the Makefile and in `bout.pcells.run_klayout`, because
 the kit's PCell library writes its preprocessed modules under fixed names in TMPDIR and deletes
 them, so that two drawings started together (as the faults check does) can lose each other's file.
@@ -246,8 +259,11 @@ report says that it is generated and by what.
 |---|---|---|
 | `studies/quad_im3_sign.py` | `doc/studies/quad_im3_sign.rst` | does one modified quad change the sign of its IM3 with R_E, bias or coupling capacitor |
 | `studies/line_coupling_fd.py` | `doc/studies/line_coupling_fd.rst` | how far Metal3 lines over the substrate couple, by a 2-D finite-difference solve against the method of images and the sidewall plate |
-| `studies/tone_long_form.py` | `doc/studies/tone_long_form.rst` | do the tone bench's step and reltol hold against half the step and a tenth of the reltol |
+| `studies/tone_long_form.py` | `doc/studies/tone_long_form.rst` | do the tone bench's step and reltol hold against half the step and a tenth of the reltol, at tt and fast_cold |
 | `studies/quad_polarity.py` | `doc/studies/quad_polarity.rst` | which polarity and sizes of quad B cancel quad A's IM3 in the two-quad mixer, over the corners, with the voltage budget, faults, Monte Carlo and tail hold |
+| `studies/crossings.py` | `doc/studies/crossings.rst` | does the mixer hold its rows at the corner crossings and with the supply 5 and 10 % low |
+| `studies/monte_carlo.py` | `doc/studies/monte_carlo.rst` | the mismatch samples 3 dB lower, with a coarser and a finer step, and each sample's current and resistor ratios |
+| `studies/noise_contributors.py` | `doc/studies/noise_contributors.rst` | which groups of devices make the mixer's output noise |
 
 The quad-polarity study keeps each stage's runs in `build/studies/quad_polarity/STAGE.json` and
 runs a stage only when its file is missing. `make study-quad-polarity` runs every stage in order
