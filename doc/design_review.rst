@@ -151,7 +151,7 @@ that follow from them are written in ``doc/ff_mixer.rst``.
        mismatch samples, which run at -40 dBm alone, ran again at -43 dBm
        (``doc/studies/monte_carlo.rst``). Ten spread over 1 dB at the bench's 2.5 ps step, and on
        the three widest the long form agreed within 0.8 dB, so the spread there is step error
-       brought by the LO at the IF. The other seven were not run in the long form.
+       brought by the LO at the IF. The other seven ran in the long form at -40 dBm only.
    * - S3
      - The bench choke makes IIP2 read 1.9 dB high. At 10 MHz the 10 uH choke (628 ohm) shunts
        the 470 ohm load, so IM2 reads low while the fundamentals at 110 and 120 MHz barely

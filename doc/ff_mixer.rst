@@ -124,13 +124,15 @@ npn13G2 moves I_B/I_A by up to 34 % on one side, because quad B's tail is a sing
 against a single Nx = 1 reference, while R_EB/R_EA moves by 2.2 % at most. Four of the six
 lowest samples have the current ratio moved by more than 25 % on one side.
 
-The same study found that the samples' figures are low readings. Mismatch unbalances the quads,
-so the LO reaches the IF output at up to 13 dB over the IF fundamental, and the 2.5 ps step's
-error on that component falls on the product bins. On the three samples whose two levels
-disagreed most (up to 4.5 dB), the long form (1.25 ps, reltol 1e-5) read 3.2 to 6.3 dB higher and
-its two levels agreed within 0.8 dB. The odd-bin floor does not show this error. A 5 ps step,
-tried to halve the samples' CPU time, read up to 16.8 dB low, so the samples keep 2.5 ps. The
-rerun at -43 dBm (review row S2) is reported there with the same caveat.
+The same study found that a sample's figure can read low. Mismatch unbalances the quads, so the
+LO reaches the IF output at up to 13 dB over the IF fundamental, and the 2.5 ps step's error on
+that component falls on the product bins, where the odd-bin floor does not show it. The long form
+(1.25 ps, reltol 1e-5) on all 40 samples at -40 dBm reads -0.2 to +6.3 dB from the bench, with a
+mean of 19.54 dBm, a sigma of 3.23 dB and the same worst sample (seed 30, 13.07 dBm), so the low
+end that the yield row judges reads alike. On the three samples whose two levels disagreed most
+at 2.5 ps (up to 4.5 dB), the long form's two levels agreed within 0.8 dB. A 5 ps step, tried to
+halve the samples' CPU time, read up to 16.8 dB low, so the samples keep 2.5 ps. IIP2 reads the
+same in both forms (36.3 dBm at worst).
 
 Noise
 -----
@@ -322,46 +324,62 @@ reads IM3 within 0.17 dB of it at both corners:
   leaves in a mismatch sample lay 20 dB over the IM3 at the lower level, and three samples read
   as bounds under 0 dBm. The window opens after twenty time constants (440 ns), where the odd-bin
   floor lies 140 to 165 dB under the fundamental. 330 ns left it 25 dB under the IM3.
-- In a mismatch sample the LO reaches the IF output, and 2.5 ps reads IIP3 3 to 6 dB low on the
-  samples run in the long form, with no sign in the odd-bin floor (see Mismatch). The samples keep
-  2.5 ps, because the long form would more than double their CPU time and the low reading is on
-  the safe side of the yield row.
+- In a mismatch sample the LO reaches the IF output, and 2.5 ps reads IIP3 up to 6.3 dB low
+  against the long form, with no sign in the odd-bin floor (see Mismatch). The samples keep
+  2.5 ps, because the long form would more than double their CPU time and the worst sample reads
+  within 0.2 dB of it.
 
 Each tone run is therefore 640 ns, over the plan's 420 ns, and the count below replaces the
-plan's with the analysis times that the benches printed in one signoff run on this machine. The
-whole is about 82 CPU-minutes, which two cores finish in about 45 minutes of CI.
+plan's with the figures of one ``.ci/run`` of commit 5c6f502 on a clean clone, held to two cores
+(``taskset -c 0,1``). It took 47.2 minutes. ``make test`` starts the mixer's signoff run at once,
+beside the chain of drawing, pytest, the own checks and the primitives' signoff run, because the
+mixer has no layout yet. The times per run are ngspice's analysis times, which include waiting
+for a core while the chain runs beside, so their sum exceeds signoff's CPU count.
 
 .. list-table::
    :header-rows: 1
 
    * - work in CI
      - runs
-     - CPU each
-     - CPU total
+     - time each
+     - total
    * - tone at two levels, corners
      - 5
-     - 70 to 89 s
-     - 6.4 min
+     - 177 to 250 s
+     - 18.3 min
    * - tone at one level, mismatch samples
      - 40
-     - 68 to 93 s
-     - 55 min
+     - 58 to 85 s
+     - 40.3 min
    * - gain, 2.4 and 5.8 GHz
      - 5
-     - 25 to 39 s
-     - 2.6 min
-   * - match and dc
+     - 38 to 69 s
+     - 4.3 min
+   * - dc and match
      - 10
-     - 13 to 17 s (dc), under 0.1 s (match)
+     - 14 to 18 s (dc), under 0.2 s (match)
      - 1.3 min
+   * - noise at tt
+     - 1
+     - 91 s
+     - 1.5 min
+   * - tone under the two IIP3 faults
+     - 10
+     - 111 to 155 s
+     - 22.0 min
+   * - gain under the degeneration fault
+     - 5
+     - 29 to 37 s
+     - 2.6 min
    * - the mixer's signoff run
      -
      -
-     - 73 min (user CPU of ``signoff run signoff/mixer.toml``, 10 min on eight cores)
-   * - the primitives' signoff run, pytest, own checks
+     - 80 min of user CPU, 46.8 min of wall time
+   * - the chain beside it (pytest 6.3 min of wall time beside the mixer, own checks, the
+       primitives' signoff run with 3.3 min of user CPU)
      -
      -
-     - about 9 min (4.2 min of it the primitives' signoff run)
+     - about 13 min of wall time
 
 IIP2 and the bias-tee choke
 ---------------------------

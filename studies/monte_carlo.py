@@ -52,7 +52,7 @@ def probes():
     return "\n".join(lines)
 
 
-def deck(step="2.5p", reltol=None, probe=True):
+def deck(step="2.5p", reltol=None, probe=True, levels=tuple(LEVELS)):
     text = (ROOT / "benches" / "mixer_tone.sp").read_text()
     control = text.index(".control")
     body = text[:control]
@@ -62,8 +62,8 @@ def deck(step="2.5p", reltol=None, probe=True):
     if reltol:
         body = body.replace(".option reltol=1e-4\n", f".option reltol={reltol}\n")
     runs = []
-    for level, scale in LEVELS.items():
-        runs.append(f"""alterparam scale = {scale}
+    for level in levels:
+        runs.append(f"""alterparam scale = {LEVELS[level]}
 reset
 tran {step} 640n 440n {step}
 linearize
@@ -171,16 +171,20 @@ def run_filtered(seed):
     return row
 
 
-def run_long(seed):
-    folder = WORK / f"seed_{seed}" / "long"
-    cache = folder / "long.json"
-    if cache.is_file():
-        return json.loads(cache.read_text())
-    spice.run(deck(LONG_STEP, LONG_RELTOL, probe=False), folder, [NETLIST], corner="tt", seed=seed)
-    results = {level: level_iip3(folder, level) for level in LEVELS}
-    row = {"seed": seed, "iip3_long_fine": results["fine"].value_dbm, "iip3_long_lower": results["lower"].value_dbm,
-           "bound_long": results["fine"].bound or results["lower"].bound,
-           "floor_long_dbc": results["fine"].floor_dbc}
+def run_long(seed, levels=tuple(LEVELS)):
+    """The long form at the given levels; at -40 dBm alone on every sample, at both on the widest."""
+    name = "long" if len(levels) > 1 else "long_fine"
+    folder = WORK / f"seed_{seed}" / name
+    cache = folder / f"{name}.json"
+    row = json.loads(cache.read_text()) if cache.is_file() else None
+    if row is None:
+        spice.run(deck(LONG_STEP, LONG_RELTOL, probe=False, levels=levels), folder, [NETLIST], corner="tt", seed=seed)
+        results = {level: level_iip3(folder, level) for level in levels}
+        row = {"seed": seed, "bound_long": any(result.bound for result in results.values()),
+               "floor_long_dbc": results["fine"].floor_dbc,
+               **{f"iip3_long_{level}": result.value_dbm for level, result in results.items()}}
+    if "iip2_long_fine" not in row:
+        row["iip2_long_fine"] = level_iip2(folder, "fine")
     cache.write_text(json.dumps(row))
     return row
 
@@ -211,7 +215,7 @@ def distribution(values):
     return statistics.mean(values), statistics.stdev(values), min(values)
 
 
-def report(nominal, rows, long_rows, filtered):
+def report(nominal, rows, long_rows, filtered, long_fine):
     fine = [row["iip3_fine"] for row in rows]
     lower = [row["iip3_lower"] for row in rows]
     coarse = [row["iip3_coarse"] for row in rows]
@@ -233,8 +237,10 @@ def report(nominal, rows, long_rows, filtered):
              f"whose two levels disagree most ran in the long form ({LONG_STEP} step, reltol = {LONG_RELTOL}).", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - run", "     - IIP3 mean (dBm)", "     - sigma (dB)", "     - worst (dBm)"]
+    long_by_seed = {row["seed"]: row for row in long_fine}
+    long_values = [long_by_seed[row["seed"]]["iip3_long_fine"] for row in rows]
     for label, values in (("2.5 ps, -40 dBm (the deck signoff runs)", fine), ("2.5 ps, -43 dBm", lower),
-                          ("5 ps, -40 dBm", coarse)):
+                          ("5 ps, -40 dBm", coarse), (f"{LONG_STEP}, reltol {LONG_RELTOL}, -40 dBm", long_values)):
         mean, sigma, least = distribution(values)
         lines += [f"   * - {label}", f"     - {mean:.2f}", f"     - {sigma:.2f}", f"     - {least:.2f}"]
     mean2, sigma2, least2 = distribution(second)
@@ -262,12 +268,20 @@ def report(nominal, rows, long_rows, filtered):
         lines += [f"   * - {long_row['seed']}", f"     - {row['iip3_fine']:.2f} / {row['iip3_lower']:.2f}",
                   f"     - {long_row['iip3_long_fine']:.2f} / {long_row['iip3_long_lower']:.2f}{bound}",
                   f"     - {long_row['floor_long_dbc']:.1f}"]
+    lifts = [long_by_seed[row["seed"]]["iip3_long_fine"] - row["iip3_fine"] for row in rows]
+    long_worst = min(long_fine, key=lambda row: row["iip3_long_fine"])
+    long_second = [row["iip2_long_fine"] for row in long_fine]
+    lines += ["", f"Over all 40 samples the long form at -40 dBm reads {min(lifts):+.1f} to {max(lifts):+.1f} dB from 2.5 ps.",
+              f"Its worst sample is seed {long_worst['seed']} at {long_worst['iip3_long_fine']:.2f} dBm, so the low end of the",
+              "distribution, which the yield row judges, reads alike in both. Its IIP2 ranges from "
+              f"{min(long_second):.1f} to {max(long_second):.1f} dBm,",
+              f"{sum(value < 40.0 for value in long_second)} samples under +40 dBm."]
     gains = [by_seed[long_row["seed"]]["iip3_fine"] for long_row in long_rows]
     rises = [long_row["iip3_long_fine"] - gain for long_row, gain in zip(long_rows, gains)]
     long_spreads = [abs(long_row["iip3_long_fine"] - long_row["iip3_long_lower"]) for long_row in long_rows]
     feedthrough = [row["lo_dbc"] for row in rows]
     lines += ["",
-              f"On these samples the long form reads {min(rises):.1f} to {max(rises):.1f} dB higher than 2.5 ps at -40 dBm,",
+              f"On the samples of the table the long form reads {min(rises):.1f} to {max(rises):.1f} dB higher than 2.5 ps at -40 dBm,",
               f"and its two levels agree within {max(long_spreads):.2f} dB. Mismatch unbalances the quads, so the LO",
               f"reaches the IF output at {min(feedthrough):.0f} to {max(feedthrough):+.0f} dB against the IF fundamental"
               f" (without mismatch {nominal['lo_dbc']:.0f} dB), and",
@@ -275,9 +289,9 @@ def report(nominal, rows, long_rows, filtered):
               "floor does not show it. An ideal 1.5 GHz four-pole low-pass on the IF output, read in the same",
               f"run, lowered seed {filtered['seed']}'s floor from {filtered['floor_vif_dbc']:.0f} to "
               f"{filtered['floor_vlp_dbc']:.0f} dBc and left its IIP3 at {filtered['iip3_vlp']:.1f} dBm"
-              f" ({filtered['iip3_vif']:.1f} dBm unfiltered). The samples' IIP3 at 2.5 ps is",
-              "therefore a low reading, which the yield row can afford. On the samples run in the long form the",
-              "spread over 1 dB at 2.5 ps came from the step, and the other samples were not run in it.", ""]
+              f" ({filtered['iip3_vif']:.1f} dBm unfiltered). A sample's IIP3 at 2.5 ps can therefore read low,",
+              "which the yield row can afford. On the samples run in the long form at both levels the spread",
+              "over 1 dB at 2.5 ps came from the step; the other samples ran in it at -40 dBm only.", ""]
     lines += ["",
               f"Without mismatch the deck gives {nominal['iip3_fine']:.2f} dBm at -40 dBm and "
               f"{nominal['iip3_lower']:.2f} dBm at -43 dBm, with",
@@ -285,7 +299,8 @@ def report(nominal, rows, long_rows, filtered):
               " given below as",
               "the change from these values, with the samples in order of their IIP3 at -40 dBm.", "",
               ".. list-table::", "   :header-rows: 1", "",
-              "   * - seed", "     - IIP3 -40 dBm", "     - IIP3 -43 dBm", "     - IIP3 5 ps", "     - IIP2",
+              "   * - seed", "     - IIP3 -40 dBm", "     - IIP3 -43 dBm", "     - IIP3 5 ps",
+              f"     - IIP3 {LONG_STEP}", "     - IIP2",
               "     - LO at IF (dB)",
               "     - I_B/I_A P, N (%)", "     - R_EB/R_EA P, N (%)"]
     for row in sorted(rows, key=lambda row: row["iip3_fine"]):
@@ -293,7 +308,8 @@ def report(nominal, rows, long_rows, filtered):
         resistance = [100 * (row[f"reb_rea_{side}"] / nominal[f"reb_rea_{side}"] - 1) for side in "pn"]
         bound = " (bound)" if row["bound"] else ""
         lines += [f"   * - {row['seed']}", f"     - {row['iip3_fine']:.2f}{bound}", f"     - {row['iip3_lower']:.2f}",
-                  f"     - {row['iip3_coarse']:.2f}", f"     - {row['iip2_fine']:.1f}", f"     - {row['lo_dbc']:+.0f}",
+                  f"     - {row['iip3_coarse']:.2f}", f"     - {long_by_seed[row['seed']]['iip3_long_fine']:.2f}",
+                  f"     - {row['iip2_fine']:.1f}", f"     - {row['lo_dbc']:+.0f}",
                   f"     - {current[0]:+.1f}, {current[1]:+.1f}", f"     - {resistance[0]:+.1f}, {resistance[1]:+.1f}"]
     lines.append("")
     return "\n".join(lines)
@@ -308,7 +324,8 @@ def main(argv=None):
         widest = sorted(rows[1:], key=lambda row: row["spread"], reverse=True)[:LONG_SAMPLES]
         long_rows = list(pool.map(run_long, [row["seed"] for row in widest]))
         filtered = run_filtered(widest[0]["seed"])
-    text = report(rows[0], rows[1:], long_rows, filtered)
+        long_fine = list(pool.map(run_long, SEEDS, [("fine",)] * len(SEEDS)))
+    text = report(rows[0], rows[1:], long_rows, filtered, long_fine)
     (ROOT / "doc" / "studies" / "monte_carlo.rst").write_text(text)
     print(text)
 

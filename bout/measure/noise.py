@@ -3,6 +3,7 @@
 import math
 
 from bout.measure import MeasureError
+from bout.measure.power import _number
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -148,15 +149,3 @@ def sum_against_total(densities, total, bins):
     ratio_db = 10.0 * math.log10(ratio)
     sigma_db = 10.0 * math.log10(1.0 + relative)
     return ratio_db, sigma_db, abs(ratio_db) <= 2.0 * sigma_db
-
-
-def _number(name, value, positive=False):
-    if isinstance(value, bool):
-        raise MeasureError(f"{name} {value!r} is not a number")
-    try:
-        value = float(value)
-    except (TypeError, ValueError):
-        raise MeasureError(f"{name} {value!r} is not a number") from None
-    if not math.isfinite(value) or (positive and value <= 0):
-        raise MeasureError(f"{name} must be {'positive and ' if positive else ''}finite, got {value!r}")
-    return value

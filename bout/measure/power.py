@@ -20,6 +20,8 @@ def v_peak_open(p_dbm, r_source_ohm):
 
 
 def _number(name, value, positive=False):
+    if isinstance(value, bool):
+        raise MeasureError(f"{name} {value!r} is not a number")
     try:
         value = float(value)
     except (TypeError, ValueError):
