@@ -292,7 +292,10 @@ findings came back. The table gives each with what was done about it. None eased
      - The 20 pF bypass is oversized: 5 pF gave 23.2 dBm against 23.0 dBm.
      - low
      - Use 5 pF.
-     - Open. 5 pF has run at tt only, so 20 pF stays until the corners run with 5 pF.
+     - Open. ``studies/bypass.py`` ran the tone bench with 5 pF at every locked corner
+       (``doc/studies/bypass.rst``): IIP3 moves by -0.26 to +0.57 dB against 20 pF, and the two
+       levels agree within 0.08 dB. The noise bench has not run with 5 pF, and the tails carry
+       74 % of the output noise, so 20 pF stays until it has.
    * - B7
      - The stated tail currents (5.5 and 0.42 mA) are not what was simulated (5.74 mA of supply
        at tt, 2.69 mA per node of quad A), and the cancellation is quoted at the pins while the

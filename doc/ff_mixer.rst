@@ -155,8 +155,9 @@ V_CE at slow and cold (0.252 V against 0.19 V), the IIP3 at hbt_slow_res_fast at
 The V_B replica is fed from VCC, so V_B follows the supply and the tails lose headroom when it
 sags. The same study ran slow and cold again at 1.14 V and 1.08 V. Gain, IIP3, match and supply
 current move by less than 0.1 dB or 0.1 mA, but the tails' least V_CE falls to 0.202 V and 0.151 V.
-The block therefore holds every row down to 5 % under 1.2 V, and at 10 % under it the tails
-reach their knee at -40 C although the RF figures still hold.
+At this crossing, the worst for the tails' headroom, the block therefore holds every row down to
+5 % under 1.2 V, and at 10 % under it the tails reach their knee although the RF figures still
+hold. The other corners were not run at a low supply.
 
 Quad polarity and operating point
 ---------------------------------

@@ -264,6 +264,7 @@ report says that it is generated and by what.
 | `studies/crossings.py` | `doc/studies/crossings.rst` | does the mixer hold its rows at the corner crossings and with the supply 5 and 10 % low |
 | `studies/monte_carlo.py` | `doc/studies/monte_carlo.rst` | the mismatch samples 3 dB lower, with a coarser and a finer step, and each sample's current and resistor ratios |
 | `studies/noise_contributors.py` | `doc/studies/noise_contributors.rst` | which groups of devices make the mixer's output noise |
+| `studies/bypass.py` | `doc/studies/bypass.rst` | does a 5 pF tail bypass hold the IIP3 of the drawn 20 pF at every locked corner |
 
 The quad-polarity study keeps each stage's runs in `build/studies/quad_polarity/STAGE.json` and
 runs a stage only when its file is missing. `make study-quad-polarity` runs every stage in order
