@@ -10,13 +10,14 @@ export PDK := ihp-sg13g2
 KIT := $(PDK_ROOT)/$(PDK)
 
 CELLS := $(patsubst layout/%.py,%,$(wildcard layout/ts_*.py))
-GDS := $(CELLS:%=build/gds/%.gds)
+BLOCKS := ff_mixer
+GDS := $(CELLS:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 SOURCES := $(wildcard bout/*.py bout/*/*.py)
 
 # bash's time counts the CPU of every process that signoff waits for
 export TIMEFORMAT := signoff CPU time: %U s user, %S s system, %R s wall
 
-.PHONY: all layouts extract signoff signoff-primitives signoff-mixer test test-jobs test-chain pytest check-centroid check-rings check-paths clean study-quad-im3 study-quad-polarity
+.PHONY: all layouts extract signoff signoff-primitives signoff-mixer test test-jobs test-chain pytest check-centroid check-rings check-paths clean study-quad-im3 study-quad-polarity picture
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -62,15 +63,15 @@ signoff-primitives: layouts extract built-netlists benches/.spiceinit
 	@echo "== signoff run signoff/primitives.toml"
 	time $(SIGNOFF) run signoff/primitives.toml
 
-signoff-mixer: built-netlists benches/.spiceinit
+signoff-mixer: build/gds/ff_mixer.gds built-netlists benches/.spiceinit
 	@echo "== signoff run signoff/mixer.toml"
 	time $(SIGNOFF) run signoff/mixer.toml
 
 pytest: layouts
 	$(PYTHON) -m pytest -q tests
 
-# two jobs: the mixer's signoff run, which needs no layout, starts at once beside the chain of
-# drawing, pytest, the own checks and the primitives' signoff run, which keep their order
+# two jobs: the mixer's signoff run, the longest, starts once its layout is drawn, beside the chain
+# of drawing, pytest, the own checks and the primitives' signoff run, which keep their order
 test:
 	$(MAKE) --jobs=2 --output-sync=target test-jobs
 
@@ -81,6 +82,11 @@ test-chain: pytest check-centroid check-rings check-paths check-rules
 
 clean:
 	rm -rf build benches/.spiceinit
+
+# the committed picture of the mixer's layout, redrawn after the layout changes
+picture: doc/ff_mixer.png
+doc/ff_mixer.png: build/gds/ff_mixer.gds doc/layout_png.py
+	KLAYOUT_PATH=$(KIT)/libs.tech/klayout $(KLAYOUT) -zz -r doc/layout_png.py -rd gds=$< -rd png=$@
 
 include mk/netlists.mk
 

@@ -25,18 +25,19 @@ def corner_deck(text):
 
 
 def sample_deck(text):
-    """The lower level alone."""
+    """The LO-alone run, then the lower level alone."""
     control = text.index(".control")
     body = text[:control].replace(".param scale = 1\n", f".param scale = {mixer_tone.LEVELS['low']}\n")
     if f".param scale = {mixer_tone.LEVELS['low']}\n" not in body:
         raise SystemExit(f"{TEMPLATE.name} has no '.param scale = 1'")
-    run = re.search(r"^tran (\S+) (\S+) (\S+) (\S+)$", text[control:], re.MULTILINE)
+    levels = text.find("* the two levels", control)
+    if levels < 0:
+        raise SystemExit(f"{TEMPLATE.name} has no '* the two levels' part")
+    first = text[control:levels]
+    run = re.search(r"^tran (\S+) (\S+) (\S+) (\S+)$", text[levels:], re.MULTILINE)
     if not run:
-        raise SystemExit(f"{TEMPLATE.name} has no tran line")
-    return body + f""".control
-set wr_singlescale
-set wr_vecnames
-set numdgt = 12
+        raise SystemExit(f"{TEMPLATE.name} has no tran line for the levels")
+    return body + first + f"""reset
 tran {run.group(1)} {run.group(2)} {run.group(3)} {run.group(4)}
 linearize
 let vif = v(ifp) - v(ifn)

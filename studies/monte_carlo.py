@@ -56,11 +56,11 @@ def deck(step="2.5p", reltol=None, probe=True, levels=tuple(LEVELS)):
     text = (ROOT / "benches" / "mixer_tone.sp").read_text()
     control = text.index(".control")
     body = text[:control]
-    if ".param scale = 1\n" not in body or ".option reltol=1e-4\n" not in body:
+    if ".param scale = 1\n" not in body or ".option reltol=1e-4 klu\n" not in body:
         raise SystemExit("benches/mixer_tone.sp has no '.param scale = 1' or no reltol option")
     body = body.replace(".param scale = 1\n", f".param scale = {LEVELS['fine']}\n")
     if reltol:
-        body = body.replace(".option reltol=1e-4\n", f".option reltol={reltol}\n")
+        body = body.replace(".option reltol=1e-4 klu\n", f".option reltol={reltol} klu\n")
     runs = []
     for level in levels:
         runs.append(f"""alterparam scale = {LEVELS[level]}
@@ -123,9 +123,9 @@ def run_coarse(seed, folder):
     if cache.is_file():
         return json.loads(cache.read_text())
     body = mixer_tone_run.sample_deck((ROOT / "benches" / "mixer_tone.sp").read_text())
-    if body.count("tran 2.5p 640n 440n 2.5p") != 1:
+    if body.count("tran 2.5p 440n 240n 2.5p") != 1:
         raise SystemExit("the sample deck has no 2.5 ps tran line")
-    body = body.replace("tran 2.5p 640n 440n 2.5p", "tran 5p 640n 440n 5p")
+    body = body.replace("tran 2.5p 440n 240n 2.5p", "tran 5p 440n 240n 5p")
     spice.run(body.split("\n", 1)[1], folder, [NETLIST], corner="tt", seed=seed)
     figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in mixer_tone.measure_sample(folder)}
     row = {"iip3_coarse": figures["iip3_dbm"], "bound_coarse": bool(figures["iip3_bound"])}

@@ -31,9 +31,9 @@ def deck(step, reltol, scale):
     text = (ROOT / "benches" / "mixer_tone.sp").read_text()
     control = text.index(".control")
     body = text[:control].replace(".param scale = 1", f".param scale = {scale:.6g}")
-    if f".option reltol={SHORT_RELTOL}\n" not in body:
+    if f".option reltol={SHORT_RELTOL} klu\n" not in body:
         raise SystemExit("the tone deck does not set the short form's reltol")
-    body = body.replace(f".option reltol={SHORT_RELTOL}\n", f".option reltol={reltol}\n")
+    body = body.replace(f".option reltol={SHORT_RELTOL} klu\n", f".option reltol={reltol} klu\n")
     return body + f""".control
 set wr_singlescale
 set wr_vecnames

@@ -168,7 +168,7 @@ def test_rppd_terminals_swapped(tmp_path):
 
 
 def test_parameter_changed(tmp_path):
-    path = edited_target(tmp_path, "XTA1 EAP IREF GND GND npn13G2 Nx=10", "XTA1 EAP IREF GND GND npn13G2 Nx=9")
+    path = edited_target(tmp_path, "XTA1 EAP IREF GND GND npn13G2 Nx=1", "XTA1 EAP IREF GND GND npn13G2 Nx=2")
     assert any("extra: npn13G2" in line for line in differences(path))
 
 
@@ -234,11 +234,11 @@ def test_missing_file(tmp_path):
 
 @pytest.mark.parametrize("factor", [1 + 2e-9, 1 - 2e-9])
 def test_value_just_past_tolerance(tmp_path, factor):
-    path = edited_target(tmp_path, "l=12.85e-6", f"l={12.85e-6 * factor!r}")
+    path = edited_target(tmp_path, "XRV EV GND GND rppd w=2e-6 l=12.85e-6", f"XRV EV GND GND rppd w=2e-6 l={12.85e-6 * factor!r}")
     assert any("extra: rppd EV GND" in line for line in differences(path))
 
 
 @pytest.mark.parametrize("factor", [1 + 1e-10, 1 - 1e-10])
 def test_value_within_tolerance(tmp_path, factor):
-    path = edited_target(tmp_path, "l=12.85e-6", f"l={12.85e-6 * factor!r}")
+    path = edited_target(tmp_path, "XRV EV GND GND rppd w=2e-6 l=12.85e-6", f"XRV EV GND GND rppd w=2e-6 l={12.85e-6 * factor!r}")
     assert differences(path) == []

@@ -133,13 +133,13 @@ def test_tone_level_in_the_deck_matches_the_post_script():
 
 
 def test_supply_current_against_a_hand_sum(tmp_path):
-    # tails: a simple mirror of 27.54 Nx = 1 units on one unit of IREF, corrected for base current;
+    # tails: a simple mirror of 28 Nx = 1 units on one unit of IREF, corrected for base current;
     # the reference itself; the replica fed from VCC through its 350 ohm
     figures_ = spice.run((ROOT / "benches" / "mixer_dc.sp").read_text(), tmp_path,
                          netlists=[ROOT / "netlists" / "ff_mixer.spice"])
     alpha = quad_model.npn13g2_device(1, collector_a=0.21e-3).alpha
     beta = alpha / (1 - alpha)
-    units = 2 * (9.80 + 1.97 + 1.0) + 2 * 1.0
+    units = 2 * 13 + 2 * 1.0
     tails = 0.21e-3 * units / (1 + (units + 1) / beta)
     replica = (1.2 - figures_["vb_v"]) / 350.0
     hand = tails + 0.21e-3 + replica
@@ -166,7 +166,8 @@ def test_sample_deck_runs_the_lower_level_alone():
     text = (ROOT / "benches" / "mixer_tone.sp").read_text()
     deck = run.sample_deck(text)
     assert f".param scale = {tone.LEVELS['low']}" in deck
-    assert deck.count("tran 2.5p 640n 440n 2.5p") == 1 and "tone_high" not in deck
+    assert deck.count("tran 2.5p 440n 240n 2.5p") == 1 and "tone_high" not in deck
+    assert deck.count("tran 10p 60n 0 10p") == 1 and "alterparam shiftp = $&shift_p" in deck
     assert "wrdata tone_low.txt vif vpin" in deck and ".option reltol=1e-4" in deck
     assert run.corner_deck(text) == text
 
@@ -191,3 +192,9 @@ def test_sample_measure_on_a_synthetic_record(tmp_path):
     # the synthetic IM3 goes as the cube of the level, so both levels give the same +3 dBm
     assert result["iip3_dbm"] == pytest.approx(-37.0 + 40.0, abs=0.05)
     assert result["iip3_ok"] == 1
+
+
+def test_sample_deck_refuses_a_template_without_its_levels_part():
+    text = (ROOT / "benches" / "mixer_tone.sp").read_text().replace("* the two levels\n", "")
+    with pytest.raises(SystemExit):
+        run.sample_deck(text)

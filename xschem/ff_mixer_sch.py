@@ -92,24 +92,29 @@ def groups():
         npn("QB4", "IFP", "BP", "EBN", 1),
     ]
 
+    # thirteen Nx 1 units per node of quad A, one per node of quad B, repeated rather than multiplied
     tail = [npn("QR", "IREF", "IREF", "GND", 1)]
-    tail += [npn(f"TA{index}", "EAP", "IREF", "GND", nx) for index, nx in zip((1, 2, 3), (10, 2, 1))]
-    tail += [npn(f"TA{index}", "EAN", "IREF", "GND", nx) for index, nx in zip((4, 5, 6), (10, 2, 1))]
+    tail += [npn(f"TA{index}", "EAP", "IREF", "GND", 1) for index in range(1, 14)]
+    tail += [npn(f"TA{index}", "EAN", "IREF", "GND", 1) for index in range(14, 27)]
     tail += [npn("TB1", "EBP", "IREF", "GND", 1), npn("TB2", "EBN", "IREF", "GND", 1)]
     base_hold = [cap(f"CH{index}", "IREF", "GND", CAP_5P) for index in range(1, 5)]
 
     replica = [
         rppd("RF", "VCC", "VB", "2.43e-6"),
         npn("QV", "VB", "VB", "EV", 1),
+        rppd("RD3", "GND", "GND", "12.85e-6"),
         rppd("RV", "EV", "GND", "12.85e-6"),
+        rppd("RD4", "GND", "GND", "12.85e-6"),
         cap("CV1", "VB", "GND", CAP_5P),
     ]
 
     lo = [
         cap("CL1", "LOP", "BP", "36.51e-6"),
         cap("CL2", "LON", "BN", "36.51e-6"),
+        rppd("RD5", "GND", "GND", "15.16e-6"),
         rppd("RL1", "VB", "BP", "15.16e-6"),
         rppd("RL2", "VB", "BN", "15.16e-6"),
+        rppd("RD6", "GND", "GND", "15.16e-6"),
     ]
 
     if_caps = [cap("CI1", "IFP", "GND", "18.26e-6"), cap("CI2", "IFN", "GND", "18.26e-6")]
@@ -117,14 +122,14 @@ def groups():
     return [
         ("RF coupling, C_A 4 x 5 pF and C_B 1.5 pF per side", 0, 0, rf_coupling),
         ("LO coupling and switch-base bias from V_B", 1900, 0, lo),
-        ("IF capacitors", 2700, 0, if_caps),
+        ("IF capacitors", 3000, 0, if_caps),
         ("quad A, npn13G2 Nx=4", 0, 500, quad_a),
         ("quad B, npn13G2 Nx=1, collectors crossed at the IF", 1200, 500, quad_b),
         ("R_E array, rppd w=2u l=1u units, R_EA 4 in parallel, R_EB 2 in series, dummy at each end",
          0, 1000, emitter_array),
-        ("tail mirror, reference QR on IREF, A tails Nx 10+2+1 and B tails Nx 1 per node",
+        ("tail mirror, reference QR on IREF, A tails 13 units and B tails 1 unit of Nx 1 per node",
          0, 1500, tail),
-        ("base hold, 4 x 5 pF from IREF to GND", 2300, 1500, base_hold),
+        ("base hold, 4 x 5 pF from IREF to GND", 7200, 1500, base_hold),
         ("V_B replica, decoupled", 0, 2000, replica),
     ]
 

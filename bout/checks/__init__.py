@@ -44,14 +44,37 @@ def read_record(gds):
     return record
 
 
+def _instance_name(layout, instance):
+    return layout.properties_hash(instance.prop_id).get(DEVICE_PROPERTY) if instance.prop_id else None
+
+
+def _group_cells(layout, top):
+    """Cells that hold a named instance anywhere below them."""
+    groups = set()
+    # by hierarchy depth, so that every child is decided before its parents
+    cells = [top.cell_index()] + list(top.called_cells())
+    for index in sorted(cells, key=lambda index: layout.cell(index).hierarchy_levels()):
+        if any(_instance_name(layout, instance) is not None or instance.cell_index in groups
+               for instance in layout.cell(index).each_inst()):
+            groups.add(index)
+    return groups
+
+
 def named_devices(layout, top):
-    """(name, cell, transformation into the top cell) of every instance that carries a device name."""
+    """(name, cell, transformation into the top cell) of every named device.
+
+    A named instance whose cell holds named instances itself (a primitive placed in a block) is a
+    group, not a device: its name prefixes those below it, as in "QA/Q1".
+    """
+    groups = _group_cells(layout, top)
     seen = set()
     iterator = top.begin_instances_rec()
     while not iterator.at_end():
         instance = iterator.current_inst_element().inst()
-        name = layout.properties_hash(instance.prop_id).get(DEVICE_PROPERTY) if instance.prop_id else None
-        if name is not None:
+        name = _instance_name(layout, instance)
+        if name is not None and iterator.inst_cell().cell_index() not in groups:
+            prefix = [_instance_name(layout, element.inst()) for element in iterator.path()]
+            name = "/".join([part for part in prefix if part is not None] + [name])
             if name in seen:
                 raise CheckError(f"device {name} is drawn twice")
             seen.add(name)

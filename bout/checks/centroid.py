@@ -7,8 +7,8 @@ import sys
 from bout import draw, kit
 from bout.checks import CheckError, check_files, named_devices, read_layout, read_record
 
-# the part of each device that sets its value: emitter windows and resistor bodies
-BODY_LAYERS = ("EmWind.drawing", "PolyRes.drawing")
+# the part of each device that sets its value: emitter windows, resistor bodies and MIM plates
+BODY_LAYERS = ("EmWind.drawing", "PolyRes.drawing", "MIM.drawing")
 
 
 def device_centroids(layout, top):

@@ -8,8 +8,8 @@ import klayout.db as db
 from bout import kit
 from bout.checks import CheckError, check_files, named_devices, read_layout, read_record, require_object
 
-METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
-VIAS = ("Via1", "Via2", "Via3", "Via4")
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+VIAS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
 LABEL_PURPOSES = ("pin", "text")
 SIDES = ("left", "right")
 

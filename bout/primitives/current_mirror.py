@@ -30,21 +30,38 @@ def _fingers(layout, device):
     return [box for box in shapes if box.bottom > pins["B"].top and box.top < pins["C"].bottom]
 
 
-def current_mirror(layout, ratio=1, nx=2, spacing=0.0, degeneration=None):
-    """Reference diode-connected; degeneration is (kind, w, l) of one resistor unit per device, or None."""
-    pattern = centroid_pattern(ratio)
-    references = pattern.count("R")
-    outputs = pattern.count("O")
-    if outputs != ratio * references:
-        raise ValueError(f"pattern {pattern} does not give 1:{ratio}")
+def current_mirror(layout, ratio=1, nx=2, spacing=0.0, degeneration=None, pattern=None, outputs=None,
+                   reference="IREF"):
+    """Reference diode-connected; degeneration is (kind, w, l) of one resistor unit per device, or None.
+
+    With pattern, the row is given unit by unit: R for the reference and a letter per output unit,
+    outputs mapping each such letter to its net, one collector bus per net. A pattern of R alone is
+    a diode (the base bus carries the reference net, with no output bus).
+    """
+    if pattern is None:
+        pattern = centroid_pattern(ratio)
+        references = pattern.count("R")
+        if pattern.count("O") != ratio * references:
+            raise ValueError(f"pattern {pattern} does not give 1:{ratio}")
+        outputs = {"O": "OUT"}
+        name = f"current_mirror_1to{ratio}"
+    else:
+        outputs = dict(outputs or {})
+        if not pattern or not pattern.isalpha() or not pattern.isupper() or "R" not in pattern:
+            raise ValueError("pattern is a string of capital letters with at least one R")
+        if set(pattern) - {"R"} != set(outputs):
+            raise ValueError("outputs must name every letter of the pattern but R, and no other")
+        name = f"current_mirror_{pattern}"
+    if nx < 1:
+        raise ValueError("nx must be at least 1")
+    name += f"_nx{nx}"
     suffix = f"_{degeneration[0]}_w{draw.dbu(degeneration[1])}_l{draw.dbu(degeneration[2])}" if degeneration else ""
-    name = f"current_mirror_1to{ratio}_nx{nx}{suffix}"
+    name += suffix
     mirror = layout.create_cell(name)
     device = pcells.place(layout, "npn13G2", Nx=nx, le="0.9u", we="0.07u")
     frame = device.bbox()
     pins = npn_pins(layout, device)
     fingers = _fingers(layout, device)
-    pitch = frame.width() + draw.dbu(spacing)
     wire, gap = draw.dbu(WIRE), draw.dbu(GAP)
 
     units = []
@@ -52,11 +69,12 @@ def current_mirror(layout, ratio=1, nx=2, spacing=0.0, degeneration=None):
     for index, letter in enumerate(pattern):
         counts[letter] = counts.get(letter, 0) + 1
         unit_name = f"Q{letter}{counts[letter]}"
-        x = index * pitch
+        x = index * (frame.width() + draw.dbu(spacing))
         named_instance(layout, mirror, device, x, 0, unit_name)
         units.append({"name": unit_name, "group": letter,
                       **{key: box.moved(x, 0) for key, box in pins.items()},
                       "finger_right": max(box.right for box in fingers) + x})
+    pitch = frame.width() + draw.dbu(spacing)
     ports = []
 
     # reference: collector joined to its base beside the emitter fingers
@@ -74,23 +92,28 @@ def current_mirror(layout, ratio=1, nx=2, spacing=0.0, degeneration=None):
     draw.rect(layout, mirror, "Metal1", base_bus)
     for unit in units:
         draw.rect(layout, mirror, "Metal1", db.Box(unit["B"].left, base_bus.bottom, unit["B"].right, unit["B"].top))
-    ports.append(port("IREF", "Metal1", base_bus))
+    ports.append(port(reference, "Metal1", base_bus))
 
-    # output collectors: Metal1 stubs up to a Metal2 bus over the row
-    out_bottom = frame.top + gap
-    out_bus = db.Box(units[0]["C"].left, out_bottom, units[-1]["C"].right, out_bottom + wire)
-    draw.rect(layout, mirror, "Metal2", out_bus)
-    for unit in units:
-        if unit["group"] == "O":
+    # output collectors: Metal1 stubs up to one Metal2 bus per output net over the row
+    nets = list(dict.fromkeys(outputs.values()))
+    for level, net in enumerate(nets):
+        members = [unit for unit in units if outputs.get(unit["group"]) == net]
+        if not members:
+            continue
+        out_bottom = frame.top + gap + level * (wire + gap)
+        out_bus = db.Box(units[0]["C"].left, out_bottom, units[-1]["C"].right, out_bottom + wire)
+        draw.rect(layout, mirror, "Metal2", out_bus)
+        for unit in members:
             stub = db.Box(unit["C"].left, unit["C"].bottom, unit["C"].right, out_bus.top)
             draw.rect(layout, mirror, "Metal1", stub)
             draw.via_array(layout, mirror, "Via1", db.Box(stub.left, out_bus.bottom, stub.right, out_bus.top))
-    ports.append(port("OUT", "Metal2", out_bus))
+        ports.append(port(net, "Metal2", out_bus))
 
     intent = {
         "primitive": "current_mirror",
         "cell": name,
-        "sizes": {"ratio": ratio, "nx": nx, "spacing": spacing, "degeneration": degeneration},
+        "sizes": {"ratio": ratio, "nx": nx, "spacing": spacing, "degeneration": degeneration,
+                  "pattern": pattern, "outputs": outputs, "reference": reference},
         "devices": [{"name": unit["name"], "group": unit["group"]} for unit in units],
         "matched": [{"name": unit["name"], "group": unit["group"], "set": "devices"} for unit in units],
         "guard_ring": [unit["name"] for unit in units],
@@ -111,7 +134,7 @@ def current_mirror(layout, ratio=1, nx=2, spacing=0.0, degeneration=None):
     kind, width, length = degeneration
     resistors = resistor_array(layout, kind=kind, w=width, l=length, pattern=pattern,
                                spacing=draw.um(pitch) - width,
-                               nets={"O": ("EO", "GND"), "R": ("ER", "GND")}, dummy_net="GND")
+                               nets={letter: (f"E{letter}", "GND") for letter in set(pattern)}, dummy_net="GND")
     array_box = resistors.cell.bbox()
     row_center = (units[0]["E"].center().x + units[-1]["E"].center().x) // 2
     shift = db.Trans(row_center - array_box.center().x, base_bus.bottom - gap - array_box.top)
@@ -120,7 +143,7 @@ def current_mirror(layout, ratio=1, nx=2, spacing=0.0, degeneration=None):
     for item in resistors.ports:
         bands.setdefault(item["net"], []).append(draw.box(*item["box"]).transformed(shift))
     for unit in units:
-        strap_to_band(layout, mirror, unit["E"], bands["EO" if unit["group"] == "O" else "ER"][0])
+        strap_to_band(layout, mirror, unit["E"], bands[f"E{unit['group']}"][0])
 
     # both ground bands and the dummies' band joined at the row centre
     ports.append(port("GND", "Metal3", join_bands(layout, mirror, bands["GND"], row_center, draw.dbu(JOIN))))

@@ -36,14 +36,34 @@ XQB1 IFN BP EBP GND npn13G2 Nx=1
 XQB2 IFP BN EBP GND npn13G2 Nx=1
 XQB3 IFN BN EBN GND npn13G2 Nx=1
 XQB4 IFP BP EBN GND npn13G2 Nx=1
-* tail mirror: one Nx = 1 reference on IREF, A's tails Nx 10 + 2 + 1 per node, B's Nx 1 per node
+* tail mirror: one Nx = 1 reference on IREF, thirteen Nx = 1 units per node of quad A, one per node of quad B
 XQR IREF IREF GND GND npn13G2 Nx=1
-XTA1 EAP IREF GND GND npn13G2 Nx=10
-XTA2 EAP IREF GND GND npn13G2 Nx=2
+XTA1 EAP IREF GND GND npn13G2 Nx=1
+XTA2 EAP IREF GND GND npn13G2 Nx=1
 XTA3 EAP IREF GND GND npn13G2 Nx=1
-XTA4 EAN IREF GND GND npn13G2 Nx=10
-XTA5 EAN IREF GND GND npn13G2 Nx=2
-XTA6 EAN IREF GND GND npn13G2 Nx=1
+XTA4 EAP IREF GND GND npn13G2 Nx=1
+XTA5 EAP IREF GND GND npn13G2 Nx=1
+XTA6 EAP IREF GND GND npn13G2 Nx=1
+XTA7 EAP IREF GND GND npn13G2 Nx=1
+XTA8 EAP IREF GND GND npn13G2 Nx=1
+XTA9 EAP IREF GND GND npn13G2 Nx=1
+XTA10 EAP IREF GND GND npn13G2 Nx=1
+XTA11 EAP IREF GND GND npn13G2 Nx=1
+XTA12 EAP IREF GND GND npn13G2 Nx=1
+XTA13 EAP IREF GND GND npn13G2 Nx=1
+XTA14 EAN IREF GND GND npn13G2 Nx=1
+XTA15 EAN IREF GND GND npn13G2 Nx=1
+XTA16 EAN IREF GND GND npn13G2 Nx=1
+XTA17 EAN IREF GND GND npn13G2 Nx=1
+XTA18 EAN IREF GND GND npn13G2 Nx=1
+XTA19 EAN IREF GND GND npn13G2 Nx=1
+XTA20 EAN IREF GND GND npn13G2 Nx=1
+XTA21 EAN IREF GND GND npn13G2 Nx=1
+XTA22 EAN IREF GND GND npn13G2 Nx=1
+XTA23 EAN IREF GND GND npn13G2 Nx=1
+XTA24 EAN IREF GND GND npn13G2 Nx=1
+XTA25 EAN IREF GND GND npn13G2 Nx=1
+XTA26 EAN IREF GND GND npn13G2 Nx=1
 XTB1 EBP IREF GND GND npn13G2 Nx=1
 XTB2 EBN IREF GND GND npn13G2 Nx=1
 * base hold: 20 pF from the mirror base to GND as four 5 pF units
@@ -51,14 +71,18 @@ XCH1 IREF GND cap_cmim w=57.74e-6 l=57.74e-6
 XCH2 IREF GND cap_cmim w=57.74e-6 l=57.74e-6
 XCH3 IREF GND cap_cmim w=57.74e-6 l=57.74e-6
 XCH4 IREF GND cap_cmim w=57.74e-6 l=57.74e-6
-* V_B replica: npn13G2 Nx = 1 diode over an rppd to GND, fed from VCC through rppd; VB decoupled
+* V_B replica: npn13G2 Nx = 1 diode over an rppd to GND with a dummy at each end, fed from VCC through rppd; VB decoupled
 XQV VB VB EV GND npn13G2 Nx=1
+XRD3 GND GND GND rppd w=2e-6 l=12.85e-6 m=1 b=0
 XRV EV GND GND rppd w=2e-6 l=12.85e-6 m=1 b=0
+XRD4 GND GND GND rppd w=2e-6 l=12.85e-6 m=1 b=0
 XRF VCC VB GND rppd w=2e-6 l=2.43e-6 m=1 b=0
 XCV1 VB GND cap_cmim w=57.74e-6 l=57.74e-6
-* LO coupling and switch-base bias
+* LO coupling and switch-base bias, the bias pair with a dummy at each end
 XCL1 LOP BP cap_cmim w=36.51e-6 l=36.51e-6
 XCL2 LON BN cap_cmim w=36.51e-6 l=36.51e-6
+XRD5 GND GND GND rppd w=2e-6 l=15.16e-6 m=1 b=0
+XRD6 GND GND GND rppd w=2e-6 l=15.16e-6 m=1 b=0
 XRL1 VB BP GND rppd w=2e-6 l=15.16e-6 m=1 b=0
 XRL2 VB BN GND rppd w=2e-6 l=15.16e-6 m=1 b=0
 * IF capacitors

@@ -1,0 +1,1 @@
+"""Blocks drawn from the primitives."""

@@ -1,0 +1,702 @@
+"""ff_mixer: two switching quads, their R_E array, the tail mirror and the capacitors, from the primitives.
+
+The block is symmetric about x = 0 for every differential path. RF enters at the bottom edge, IF
+leaves at the top edge and LO comes in from the left edge. All coordinates are um in the top cell.
+"""
+
+import itertools
+from dataclasses import asdict, dataclass
+
+import klayout.db as db
+
+from bout import draw, pcells, structure
+from bout.primitives import Primitive, named_instance
+from bout.primitives.current_mirror import current_mirror
+from bout.primitives.guard_ring import guard_ring
+from bout.primitives.hbt_quad import hbt_quad
+from bout.primitives.resistor_array import join_bands, resistor_array, terminals
+from bout.primitives.shielded_route import shielded_route
+
+NAME = "ff_mixer"
+
+# cap_cmim sides (um) of the schematic, and the Metal5 that the PCell draws around the MIM
+CAP_5P = 57.74
+CAP_B = 31.62
+CAP_LO = 36.51
+CAP_IF = 18.26
+CAP_FRAME = 0.6
+
+# rppd units
+UNIT_W = 2.0
+UNIT_L = 1.0
+LO_BIAS_L = 15.16
+REPLICA_L = 12.85
+FEED_L = 2.43
+
+# via enclosure by the lower and the upper metal, where it differs from draw's single figure
+ENCLOSURE = {"TopVia1": (0.1, 0.42), "TopVia2": (0.5, 0.5)}
+
+RING_WIDTH = 0.6
+RING_CLEARANCE = 1.0
+GAP = 2.0
+
+
+@dataclass(frozen=True)
+class Sizes:
+    nx_a: int = 4
+    nx_b: int = 1
+    re_a_units: int = 4
+    re_b_units: int = 2
+    tail_a_units: int = 13
+    tail_b_units: int = 1
+
+
+class SizeError(ValueError):
+    pass
+
+
+def parse_sizes(text):
+    """Sizes from "nx_a=4 tail_a_units=13"; an unknown name or a value that is no number is an error."""
+    values = {}
+    for item in text.split():
+        name, _, value = item.partition("=")
+        if name not in Sizes.__dataclass_fields__:
+            raise SizeError(f"{name} is not a size of ff_mixer")
+        try:
+            values[name] = int(value)
+        except ValueError as error:
+            raise SizeError(f"{name} = {value!r} is not a whole number") from error
+    return Sizes(**values)
+
+
+def check_sizes(sizes):
+    """One clear message for a size that the primitives cannot draw; nothing is drawn before."""
+    for field, value in asdict(sizes).items():
+        if isinstance(value, bool) or not isinstance(value, int):
+            raise SizeError(f"{field} = {value!r} is not a whole number")
+        if value < 1:
+            raise SizeError(f"{field} = {value} is under 1, so there is nothing to draw")
+    for field in ("nx_a", "nx_b"):
+        if getattr(sizes, field) > 10:
+            raise SizeError(f"{field} = {getattr(sizes, field)} is over the npn13G2 PCell's 10 emitters")
+    for field in ("re_a_units", "re_b_units"):
+        if getattr(sizes, field) % 2:
+            raise SizeError(f"{field} = {getattr(sizes, field)} is odd, and the R_E array needs pairs of units "
+                            "for one centroid per side")
+    if sizes.tail_a_units > 20:
+        raise SizeError(f"tail_a_units = {sizes.tail_a_units} is over the 20 a side of the tail row takes")
+    if sizes.tail_b_units > 4:
+        raise SizeError(f"tail_b_units = {sizes.tail_b_units} is over the 4 beside the reference")
+
+
+# patterns
+
+SERIES_LETTERS = "BEFGHIJKLMNOPQSTUVWXYZ"
+
+
+def emitter_pattern(sizes):
+    """R_E row: A (R_EA, P side) and C (N side) in mirrored pairs of like units, and the R_EB chains.
+
+    Every pair (i, n + 1 - i) holds two units of one side, so that the P and N units of R_EA and
+    of R_EB each share one centroid.
+    """
+    chain_p = SERIES_LETTERS[:sizes.re_b_units]
+    chain_n = SERIES_LETTERS[sizes.re_b_units:2 * sizes.re_b_units]
+    pairs = []
+    for index in range(sizes.re_a_units):
+        pairs.append(("A", "A") if index % 2 == 0 else ("C", "C"))
+    for index in range(0, sizes.re_b_units, 2):
+        pairs.append((chain_p[index], chain_p[index + 1]))
+        pairs.append((chain_n[index], chain_n[index + 1]))
+    # R_EA pairs outermost, alternating A and C, and the chains nearer the centre
+    order = [pairs[index] for index in range(sizes.re_a_units)]
+    chains = pairs[sizes.re_a_units:]
+    merged = []
+    while order or chains:
+        if order:
+            merged.append(order.pop(0))
+        if chains:
+            merged.append(chains.pop(0))
+    left = [first for first, _ in merged]
+    right = [second for _, second in merged]
+    return "".join(left + right[::-1]), chain_p, chain_n
+
+
+def emitter_nets(chain_p, chain_n):
+    """(top, bottom) nets of each letter: emitter nodes on top, coupling-capacitor nodes below."""
+    nets = {"A": ("EAP", "XAP"), "C": ("EAN", "XAN")}
+    for chain, side in ((chain_p, "P"), (chain_n, "N")):
+        for index, letter in enumerate(chain):
+            bottom = f"XB{side}" if index == 0 else f"MB{side}{index}"
+            top = f"EB{side}" if index == len(chain) - 1 else f"MB{side}{index + 1}"
+            nets[letter] = (top, bottom)
+    return nets
+
+
+def tail_pattern(sizes):
+    """Reference R on the axis, B's tails S (EBP) and T (EBN) beside it, and A's units P (EAP) and N
+    (EAN) interdigitated so that P, N and R share one centroid, each P the mirror image of an N."""
+    slots = list(range(sizes.tail_b_units + 1, sizes.tail_b_units + sizes.tail_a_units + 1))
+    total = sum(slots)
+    best = None
+    if total % 2 == 0:
+        for count in range(len(slots) + 1):
+            for chosen in itertools.combinations(slots, count):
+                if 2 * sum(chosen) != total:
+                    continue
+                row = _tail_row(sizes, set(chosen))
+                runs = max(len(list(group)) for _, group in itertools.groupby(row))
+                changes = sum(first != second for first, second in zip(row, row[1:]))
+                key = (runs, -changes, row)
+                if best is None or key < best:
+                    best = key
+    if best is None:
+        raise SizeError(f"tail_a_units = {sizes.tail_a_units} with tail_b_units = {sizes.tail_b_units} has no "
+                        "split of A's tails with one centroid")
+    return best[2]
+
+
+def _tail_row(sizes, left_p):
+    span = sizes.tail_b_units + sizes.tail_a_units
+    row = []
+    for x in range(-span, span + 1):
+        distance = abs(x)
+        if x == 0:
+            row.append("R")
+        elif distance <= sizes.tail_b_units:
+            row.append("S" if x < 0 else "T")
+        elif x < 0:
+            row.append("P" if distance in left_p else "N")
+        else:
+            row.append("N" if distance in left_p else "P")
+    return "".join(row)
+
+
+# drawing
+
+class Canvas:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.ports = []
+
+    def rect(self, metal, left, bottom, right, top, purpose="drawing"):
+        return draw.rect(self.layout, self.cell, metal, draw.box(left, bottom, right, top), purpose)
+
+    def stack(self, left, bottom, right, top, lower, upper):
+        """Metal on every level from lower to upper over one box, with via arrays between."""
+        shape = draw.box(left, bottom, right, top)
+        first, last = draw.METALS.index(lower), draw.METALS.index(upper)
+        if first >= last:
+            raise draw.DrawError(f"via stack from {lower} to {upper}")
+        for level in range(first, last + 1):
+            draw.rect(self.layout, self.cell, draw.METALS[level], shape)
+        for level in range(first, last):
+            via = draw.VIAS[level]
+            enclosure = max(ENCLOSURE.get(via, (draw.VIA_RULES[via][2],) * 2))
+            draw.via_array(self.layout, self.cell, via, shape, enclosure=(enclosure, enclosure))
+
+    def pin(self, metal, left, bottom, right, top, net):
+        self.ports.append(draw.pin(self.layout, self.cell, metal, draw.box(left, bottom, right, top), net))
+
+    def place(self, primitive, x, y, name, mirror=False):
+        """A primitive's cell at (x, y) under a group name; its ports moved into the top cell."""
+        named_instance(self.layout, self.cell, primitive.cell, draw.dbu(x), draw.dbu(y), name, mirror=mirror)
+        transform = db.Trans(db.Trans.M90, draw.dbu(x), draw.dbu(y)) if mirror else db.Trans(draw.dbu(x), draw.dbu(y))
+        moved = {}
+        for item in primitive.ports:
+            moved.setdefault(item["net"], []).append(draw.box_um(draw.box(*item["box"]).transformed(transform)))
+        bbox = draw.box_um(primitive.cell.bbox().transformed(transform))
+        return moved, bbox
+
+    def capacitor(self, name, side, left, bottom):
+        """A cap_cmim whose Metal5 lies at (left, bottom); returns its Metal5 and top-plate boxes."""
+        cell = pcells.place(self.layout, "cmim", w=f"{side}u", l=f"{side}u")
+        x, y = left + CAP_FRAME, bottom + CAP_FRAME
+        named_instance(self.layout, self.cell, cell, draw.dbu(x), draw.dbu(y), name)
+        plate = cell.bbox_per_layer(draw.layer_index(self.layout, "TopMetal1")).moved(draw.dbu(x), draw.dbu(y))
+        return {"metal5": (left, bottom, left + side + 2 * CAP_FRAME, bottom + side + 2 * CAP_FRAME),
+                "plate": draw.box_um(plate)}
+
+
+def _footprint(side):
+    return side + 2 * CAP_FRAME
+
+
+def ff_mixer(layout, sizes=Sizes()):
+    check_sizes(sizes)
+    pattern, chain_p, chain_n = emitter_pattern(sizes)
+    tails = tail_pattern(sizes)
+
+    top = layout.create_cell(NAME)
+    canvas = Canvas(layout, top)
+    rings = []
+    guarded = []
+    devices = []
+
+    # RF coupling: C_A per side as a 2 x 2 block of 5 pF units on one Metal5 and one TopMetal1 sheet
+    channel = 6.0
+    caps_bottom = 8.0
+    pitch = _footprint(CAP_5P)
+    blocks = {}
+    for side, sign, first in (("P", -1, 1), ("N", 1, 5)):
+        units = []
+        for index, (column, row) in enumerate(itertools.product(range(2), range(2))):
+            near = channel + column * pitch
+            left = near if sign > 0 else -near - pitch
+            units.append(canvas.capacitor(f"CA{first + index}", CAP_5P, left, caps_bottom + row * pitch))
+        lefts = [unit["plate"][0] for unit in units] + [unit["plate"][2] for unit in units]
+        sheet = (min(lefts), min(unit["plate"][1] for unit in units), max(lefts),
+                 max(unit["plate"][3] for unit in units))
+        canvas.rect("TopMetal1", *sheet)
+        outer = min(unit["metal5"][0] for unit in units), max(unit["metal5"][2] for unit in units)
+        blocks[side] = {"sheet": sheet, "left": outer[0], "right": outer[1]}
+        devices += [f"CA{first + index}" for index in range(4)]
+    caps_top = caps_bottom + 2 * pitch
+
+    # RF pair from the bottom edge into the channel between the blocks, onto both sheets at once,
+    # because every um of it adds shunt capacitance at the pins
+    rf_end = caps_bottom + 1.0
+    rf = shielded_route(layout, [(0.0, 2.0), (0.0, rf_end)], nets=("RFP", "RFN"))
+    top.insert(db.CellInstArray(rf.cell.cell_index(), db.Trans()))
+    for net, sign in (("RFP", -1), ("RFN", 1)):
+        start = next(item for item in rf.ports if item["name"] == f"{net}.start")
+        canvas.pin("Metal3", *start["box"], net)
+        # the pair parts beyond the shield, each up to TopMetal1 and onto its block's sheet
+        jog = (min(sign * 0.5, sign * 5.5), rf_end + 0.35, max(sign * 0.5, sign * 5.5), rf_end + 2.0)
+        canvas.rect("Metal3", *jog)
+        pad = (min(sign * 3.5, sign * 5.5), rf_end + 0.35, max(sign * 3.5, sign * 5.5), rf_end + 2.35)
+        canvas.stack(*pad, "Metal3", "TopMetal1")
+        canvas.rect("TopMetal1", min(sign * 3.5, sign * 8.0), pad[1], max(sign * 3.5, sign * 8.0), pad[3])
+
+    # tail mirror across the top of the blocks, reference on the axis
+    mirror = current_mirror(layout, nx=1, pattern=tails, outputs={"P": "EAP", "N": "EAN", "S": "EBP", "T": "EBN"})
+    mirror_box = draw.box_um(mirror.cell.bbox())
+    # the row is symmetric about the reference, so the reference lies in the middle of the cell
+    reference_x = (mirror_box[0] + mirror_box[2]) / 2
+    ring_bottom = caps_top + 1.12
+    mirror_y = ring_bottom + RING_WIDTH + RING_CLEARANCE - mirror_box[1]
+    tail_ports, tail_bbox = canvas.place(mirror, -reference_x, mirror_y, "T")
+    tail_ring = _ring(layout, top, tail_bbox, [f"T/{item['name']}" for item in mirror.intent["devices"]])
+    rings.append(tail_ring.intent)
+    guarded += tail_ring.intent["encloses"]
+    devices += tail_ring.intent["encloses"]
+    tail_ring_box = tail_ring.intent["outer_um"]
+
+    # R_E array above the mirror, centred
+    emitter = resistor_array(layout, "rppd", UNIT_W, UNIT_L, pattern, nets=emitter_nets(chain_p, chain_n),
+                             dummy_net="GND")
+    array_box = draw.box_um(emitter.cell.bbox())
+    centre = (len(pattern) + 1) * (UNIT_W + 1.0) / 2 + UNIT_W / 2
+    array_y = tail_ring_box[3] + GAP - array_box[1]
+    bands, array_bbox = canvas.place(emitter, -centre, array_y, "RE")
+    devices += [f"RE/{item['name']}" for item in emitter.intent["devices"]]
+
+    # quad B above the array, mirrored so that its IFP plate lies on the left as quad A's does
+    quad_b = hbt_quad(layout, nx=sizes.nx_b)
+    quad_b_box = draw.box_um(quad_b.cell.bbox())
+    b_centre = (quad_b_box[0] + quad_b_box[2]) / 2
+    b_y = array_bbox[3] + 2.5 + RING_WIDTH + RING_CLEARANCE - quad_b_box[1]
+    b_ports, b_bbox = canvas.place(quad_b, b_centre, b_y, "QB", mirror=True)
+    b_names = [f"QB/{item['name']}" for item in quad_b.intent["devices"]]
+    b_ring = _ring(layout, top, b_bbox, b_names)
+
+    # quad A above quad B
+    quad_a = hbt_quad(layout, nx=sizes.nx_a)
+    quad_a_box = draw.box_um(quad_a.cell.bbox())
+    a_centre = (quad_a_box[0] + quad_a_box[2]) / 2
+    a_y = b_ring.intent["outer_um"][3] + 2.5 + RING_WIDTH + RING_CLEARANCE - quad_a_box[1]
+    a_ports, a_bbox = canvas.place(quad_a, -a_centre, a_y, "QA")
+    a_names = [f"QA/{item['name']}" for item in quad_a.intent["devices"]]
+    a_ring = _ring(layout, top, a_bbox, a_names)
+    for ring in (b_ring, a_ring):
+        rings.append(ring.intent)
+        guarded += ring.intent["encloses"]
+        devices += ring.intent["encloses"]
+
+    layout_state = {
+        "canvas": canvas, "bands": bands, "tails": tail_ports, "a": a_ports, "b": b_ports,
+        "a_ring": a_ring.intent["outer_um"], "b_ring": b_ring.intent["outer_um"],
+        "tail_ring": tail_ring_box, "array": array_bbox, "blocks": blocks, "caps_top": caps_top,
+    }
+    _emitter_nodes(layout_state)
+    _coupling_nodes(layout_state, devices)
+    _bases_and_lo(layout, top, layout_state, devices)
+    _if_outputs(layout, top, layout_state, devices)
+    _bias(layout, top, layout_state, devices, rings, guarded)
+    shields = layout_state["shields"] + rf.intent["shields"]
+
+    intent = {
+        "primitive": "ff_mixer",
+        "cell": NAME,
+        "patterns": {"emitter": pattern, "tails": tails},
+        "sizes": asdict(sizes),
+        "devices": [{"name": name} for name in sorted(set(devices))],
+        "guard_ring": guarded,
+        "tie_net": "GND",
+        "rings": rings,
+        "shields": shields,
+        "matched": _matched(quad_a, quad_b, emitter, mirror, chain_p, chain_n),
+        "mirrored": {"axis_um": 0.0, "pairs": _mirrored(emitter, mirror, quad_a, quad_b)},
+    }
+    return Primitive(top, canvas.ports, intent)
+
+
+def _ring(layout, top, bbox, names):
+    ring = guard_ring(layout, draw.box(*bbox), width=RING_WIDTH, clearance=RING_CLEARANCE, net="GND",
+                      encloses=names)
+    top.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans()))
+    return ring
+
+
+def _matched(quad_a, quad_b, emitter, mirror, chain_p, chain_n):
+    matched = []
+    for prefix, quad, group_set in (("QA", quad_a, "quad_a"), ("QB", quad_b, "quad_b")):
+        matched += [{"name": f"{prefix}/{item['name']}", "group": item["group"], "set": group_set}
+                    for item in quad.intent["matched"]]
+    for item in emitter.intent["matched"]:
+        letter = item["group"]
+        if letter in "AC":
+            matched.append({"name": f"RE/{item['name']}", "group": "P" if letter == "A" else "N", "set": "re_a"})
+        else:
+            matched.append({"name": f"RE/{item['name']}", "group": "P" if letter in chain_p else "N",
+                            "set": "re_b"})
+    for item in mirror.intent["devices"]:
+        if item["group"] in "PNR":
+            matched.append({"name": f"T/{item['name']}", "group": item["group"], "set": "tails_a"})
+    return matched
+
+
+def _mirrored(emitter, mirror, quad_a, quad_b):
+    pairs = []
+    for prefix, names in (("RE", [item["name"] for item in emitter.intent["devices"]]),
+                          ("T", [item["name"] for item in mirror.intent["devices"]])):
+        for index in range(len(names) // 2):
+            pairs.append([f"{prefix}/{names[index]}", f"{prefix}/{names[-1 - index]}"])
+    # the quads' row is Q1 Q3 Q4 Q2, mirrored about its centre
+    for prefix in ("QA", "QB"):
+        pairs += [[f"{prefix}/Q1", f"{prefix}/Q2"], [f"{prefix}/Q3", f"{prefix}/Q4"]]
+    pairs += [[f"CA{index}", f"CA{index + 4}"] for index in range(1, 5)]
+    pairs += [["CB1", "CB2"], ["CI1", "CI2"]]
+    return pairs
+
+
+def _emitter_nodes(state):
+    """Each quad's emitter buses down on Metal4 to their R_E band and on to the tails' buses."""
+    canvas, bands, tails = state["canvas"], state["bands"], state["tails"]
+    taps = [
+        ("EAP", state["a"]["EA"][0], -5.5, 2.0),
+        ("EAN", state["a"]["EB"][0], 5.5, 2.0),
+        ("EBP", state["b"]["EA"][0], -2.0, 1.5),
+        ("EBN", state["b"]["EB"][0], 2.0, 1.5),
+    ]
+    for net, bus, x, width in taps:
+        left, right = x - width / 2, x + width / 2
+        canvas.stack(left, bus[1], right, bus[3], "Metal3", "Metal4")
+        band = bands[net][0]
+        tail_bus = tails[net][0]
+        canvas.rect("Metal4", left, tail_bus[1], right, bus[3])
+        canvas.stack(left, band[1], right, band[3], "Metal2", "Metal4")
+        canvas.stack(left, tail_bus[1], right, tail_bus[3], "Metal2", "Metal4")
+
+
+def _coupling_nodes(state, devices):
+    """R_EA bands down on Metal5 to their C_A blocks, R_EB bands across to C_B, the chain midpoints joined."""
+    canvas, bands, blocks = state["canvas"], state["bands"], state["blocks"]
+    for net, sign in (("XAP", -1), ("XAN", 1)):
+        band = bands[net][0]
+        canvas.stack(min(sign * 9, sign * 11), band[1], max(sign * 9, sign * 11), band[3], "Metal2", "Metal5")
+        canvas.rect("Metal5", min(sign * 8, sign * 12), state["caps_top"] - 1.0, max(sign * 8, sign * 12), band[3])
+
+    # C_B beside the array, its plate fed from the C_A sheet on TopMetal1
+    array = state["array"]
+    state["cb"] = {}
+    for net, sign, name, rf_side in (("XBP", -1, "CB1", "P"), ("XBN", 1, "CB2", "N")):
+        near = 28.0
+        left = -near - _footprint(CAP_B) if sign < 0 else near
+        cap = canvas.capacitor(name, CAP_B, left, state["tail_ring"][3] + GAP + 0.19)
+        devices.append(name)
+        state["cb"][net] = cap
+        band = next(box for box in bands[net])
+        x_outer = array[0] + 0.5 if sign < 0 else array[2] - 5.0
+        stack = (x_outer, band[1], x_outer + 2.0, band[3])
+        canvas.stack(*stack, "Metal2", "Metal5")
+        edge = cap["metal5"][2] if sign < 0 else cap["metal5"][0]
+        canvas.rect("Metal5", min(edge, stack[0]), band[1], max(edge, stack[2]), band[3])
+        sheet = blocks[rf_side]["sheet"]
+        plate = cap["plate"]
+        canvas.rect("TopMetal1", min(sign * 42, sign * 46), sheet[3] - 2.0, max(sign * 42, sign * 46), plate[1] + 2.0)
+
+    # the midpoints of the R_EB chains, one band above and one below the row each
+    for net, x in (("MBP1", -7.5), ("MBN1", 7.5)):
+        if net not in bands:
+            continue
+        boxes = [draw.box(*box) for box in bands[net]]
+        join_bands(canvas.layout, canvas.cell, boxes, draw.dbu(x), draw.dbu(1.0))
+
+
+def _bases_and_lo(layout, top, state, devices):
+    """Both quads' LO buses out to the left, joined there and fed through C_L from the LO pair."""
+    canvas = state["canvas"]
+    a, b = state["a"], state["b"]
+    a_ring, b_ring = state["a_ring"], state["b_ring"]
+    bp_x = (-33.5, -31.5)
+    bn_x = (-36.5, -34.5)
+
+    # quad A: LON (BN) on Metal1 carried left under Q1, up to Metal3 inside the ring
+    lon = a["LON"][0]
+    canvas.rect("Metal1", a_ring[0] + 1.7, lon[1], lon[0] + 0.1, lon[3])
+    canvas.stack(a_ring[0] + 1.7, lon[1], a_ring[0] + 3.2, lon[3], "Metal1", "Metal3")
+    canvas.rect("Metal3", bn_x[0], lon[1], a_ring[0] + 3.2, lon[3])
+    lop = a["LOP"][0]
+    canvas.rect("Metal2", bp_x[0], lop[1], lop[0] + 0.1, lop[3])
+    a_bn, a_bp = lon, lop
+
+    # quad B, mirrored: LON reaches the left end, LOP the right end, so LOP is carried left
+    lon = b["LON"][0]
+    lop = b["LOP"][0]
+    canvas.rect("Metal1", b_ring[0] + 1.1, lon[1], lon[0] + 0.1, lon[3])
+    canvas.stack(b_ring[0] + 1.1, lon[1], b_ring[0] + 2.6, lon[3], "Metal1", "Metal3")
+    canvas.rect("Metal3", bn_x[0], lon[1], b_ring[0] + 2.6, lon[3])
+    canvas.rect("Metal2", bp_x[0], lop[1], lop[2], lop[3])
+    b_bn, b_bp = lon, lop
+
+    # the LO bias pair below the coupling caps, BP and BN on its upper bands
+    bias = resistor_array(layout, "rppd", UNIT_W, LO_BIAS_L, "AB", nets={"A": ("BP", "VB"), "B": ("BN", "VB")},
+                          dummy_net="GND")
+    bias_box = draw.box_um(bias.cell.bbox())
+    bias_x = -78.0
+    bias_y = b_bp[1] - 7.16 - 16.27
+    bias_ports, bias_bbox = canvas.place(bias, bias_x, bias_y, "RL")
+    devices.extend(f"RL/{item['name']}" for item in bias.intent["devices"])
+    bp_band = bias_ports["BP"][0]
+    bn_band = bias_ports["BN"][0]
+    canvas.stack(bp_band[2] - 2.0, bp_band[1], bp_band[2], bp_band[3], "Metal2", "Metal3")
+    canvas.rect("Metal3", bp_band[2] - 2.0, bp_band[1], bp_x[1], bp_band[3])
+    canvas.stack(bp_x[0], bp_band[1], bp_x[1], bp_band[3], "Metal2", "Metal3")
+    canvas.stack(bn_band[2] - 2.0, bn_band[1], bn_band[2], bn_band[3], "Metal2", "Metal4")
+    canvas.rect("Metal4", bn_band[2] - 2.0, bn_band[1], bn_x[1], bn_band[3])
+    canvas.stack(bn_x[0], bn_band[1], bn_x[1], bn_band[3], "Metal3", "Metal4")
+    state["bias"] = {"ports": bias_ports, "bbox": bias_bbox}
+
+    # LO coupling caps stacked left of the quads, the LO pair arriving between them
+    cl_left = -80.0
+    cl2_bottom = bias_bbox[3] + 1.73
+    cl2 = canvas.capacitor("CL2", CAP_LO, cl_left, cl2_bottom)
+    cl1 = canvas.capacitor("CL1", CAP_LO, cl_left, cl2["metal5"][3] + 2.79)
+    devices += ["CL1", "CL2"]
+    lo_y = (cl2["metal5"][3] + cl1["metal5"][1]) / 2
+
+    # base joins: BP on Metal2, BN on Metal3, each up to its cap's Metal5
+    bp_top = cl1["metal5"][1] + 10.0
+    canvas.rect("Metal2", bp_x[0], bp_band[1], bp_x[1], bp_top + 2.0)
+    canvas.stack(bp_x[0], bp_top, bp_x[1], bp_top + 2.0, "Metal2", "Metal5")
+    canvas.rect("Metal5", cl1["metal5"][2] - 1.0, bp_top, bp_x[1], bp_top + 2.0)
+    bn_stack = cl2["metal5"][1] + 10.0
+    canvas.rect("Metal3", bn_x[0], bn_band[1], bn_x[1], a_bn[3])
+    canvas.stack(bn_x[0], bn_stack, bn_x[1], bn_stack + 2.0, "Metal3", "Metal5")
+    canvas.rect("Metal5", cl2["metal5"][2] - 1.0, bn_stack, bn_x[1], bn_stack + 2.0)
+
+    # LO pair from the left edge
+    edge = state.setdefault("left_edge", -186.0)
+    lo_end = cl_left - 6.0
+    lo = shielded_route(layout, [(edge + 2.0, lo_y), (lo_end, lo_y)], nets=("LOP", "LON"))
+    top.insert(db.CellInstArray(lo.cell.cell_index(), db.Trans()))
+    state["shields"] = list(lo.intent["shields"])
+    state["lo"] = {"y": lo_y, "start": edge + 2.0}
+    for net, sign, cap in (("LOP", 1, cl1), ("LON", -1, cl2)):
+        start = next(item for item in lo.ports if item["name"] == f"{net}.start")
+        canvas.pin("Metal3", *start["box"], net)
+        inner, outer = lo_y + sign * 0.5, lo_y + sign * 5.0
+        canvas.rect("Metal3", lo_end + 0.35, min(inner, outer), lo_end + 2.0, max(inner, outer))
+        pad = (lo_end + 0.35, min(outer, outer - sign * 2.0), lo_end + 2.35, max(outer, outer - sign * 2.0))
+        canvas.stack(*pad, "Metal3", "TopMetal1")
+        canvas.rect("TopMetal1", pad[0], pad[1], cap["plate"][0] + 3.0, pad[3])
+
+
+def _if_outputs(layout, top, state, devices):
+    """Quad B's collectors up to quad A's, and the IF pair from quad A's plates to the top edge."""
+    canvas = state["canvas"]
+    a, b, a_ring = state["a"], state["b"], state["a_ring"]
+    a_plates = {"IFP": a["IFP"][0], "IFN": a["IFN"][0]}
+    # quad B is mirrored, so its primitive IFN plate (net IFP for B's crossed collectors) lies on the left
+    b_plates = {"IFP": b["IFN"][0], "IFN": b["IFP"][0]}
+    for net, sign in (("IFP", -1), ("IFN", 1)):
+        x = (min(sign * 8.75, sign * 7.25), max(sign * 8.75, sign * 7.25))
+        b_top = b_plates[net][3]
+        a_top = a_plates[net][3]
+        canvas.stack(x[0], b_top - 2.6, x[1], b_top - 0.6, "Metal1", "Metal4")
+        canvas.stack(x[0], a_top - 2.35, x[1], a_top - 0.35, "Metal1", "Metal4")
+        canvas.rect("Metal4", x[0], b_top - 2.6, x[1], a_top - 0.35)
+
+    # IF pair: plates on Metal1 up to Metal3 just inside quad A's ring, then the route
+    route_start = a_ring[3] + 4.0
+    state["if_start"] = route_start
+    top_edge = state["top_edge"] = state.get("top_edge", 310.0)
+    route = shielded_route(layout, [(0.0, route_start), (0.0, top_edge - 2.0)], nets=("IFP", "IFN"))
+    top.insert(db.CellInstArray(route.cell.cell_index(), db.Trans()))
+    state["shields"] += route.intent["shields"]
+    for net, sign in (("IFP", -1), ("IFN", 1)):
+        end = next(item for item in route.ports if item["name"] == f"{net}.end")
+        canvas.pin("Metal3", *end["box"], net)
+        plate = a_plates[net]
+        low = plate[3] - 1.85
+        canvas.rect("Metal3", min(sign * 0.5, sign * 1.5), low, max(sign * 0.5, sign * 1.5), route_start - 2.0)
+        canvas.rect("Metal3", min(sign * 0.5, sign * 4.5), low, max(sign * 0.5, sign * 4.5), low + 1.0)
+        canvas.stack(min(sign * 2.5, sign * 4.5), low, max(sign * 2.5, sign * 4.5), low + 1.5, "Metal1", "Metal3")
+        # shields down onto the ring
+        shield_x = (min(sign * 2.5, sign * 3.5), max(sign * 2.5, sign * 3.5))
+        ring_top = (a_ring[3] - RING_WIDTH, a_ring[3])
+        canvas.rect("Metal3", shield_x[0], ring_top[0], shield_x[1], route_start)
+        canvas.stack(shield_x[0], ring_top[0], shield_x[1], ring_top[1], "Metal1", "Metal3")
+
+        # C_I beside the route, its plate fed from quad A's plate, its Metal5 on the ring's corner
+        near = 7.54
+        left = -near - _footprint(CAP_IF) if sign < 0 else near
+        name = "CI1" if net == "IFP" else "CI2"
+        cap = canvas.capacitor(name, CAP_IF, left, route_start - 1.45)
+        devices.append(name)
+        feed = (min(sign * 17.5, sign * 20.0), max(sign * 17.5, sign * 20.0))
+        canvas.stack(feed[0], plate[3] - 2.35, feed[1], plate[3] - 0.35, "Metal1", "TopMetal1")
+        canvas.rect("TopMetal1", feed[0], plate[3] - 2.35, feed[1], cap["plate"][1] + 2.0)
+        corner = (min(sign * a_ring[2], sign * (a_ring[2] - 2.0)), max(sign * a_ring[2], sign * (a_ring[2] - 2.0)))
+        canvas.stack(corner[0], ring_top[0], corner[1], ring_top[1], "Metal1", "Metal5")
+        canvas.rect("Metal5", corner[0], ring_top[0], corner[1], cap["metal5"][1] + 1.0)
+
+
+def _bias(layout, top, state, devices, rings, guarded):
+    """V_B replica, its feed and C_V at the lower left, C_H at the upper right, and the ground rail."""
+    canvas = state["canvas"]
+    edge = state["left_edge"]
+    tails = state["tails"]
+
+    # replica: a diode over its rppd, in its own ring
+    replica = current_mirror(layout, nx=1, pattern="R", degeneration=("rppd", UNIT_W, REPLICA_L), reference="VB")
+    replica_ports, replica_bbox = canvas.place(replica, -157.0, 105.0, "V")
+    names = [f"V/{item['name']}" for item in replica.intent["devices"]]
+    names += [f"V/{item['name']}" for item in replica.intent["resistors"]]
+    ring = _ring(layout, top, replica_bbox, [name for name in names if "/Q" in name])
+    rings.append(ring.intent)
+    guarded += ring.intent["encloses"]
+    devices += names
+    ring_box = ring.intent["outer_um"]
+    structure.drop_to_strap(layout, top, {"box": replica_ports["GND"][0], "layer": "Metal3"},
+                            draw.box(*ring.ports[0]["box"]))
+
+    # V_B out of the ring on Metal2, up on Metal4 to the LO bias pair
+    vb = replica_ports["VB"][0]
+    vb_x = (-141.5, -139.5)
+    canvas.rect("Metal1", vb[0], vb[1], vb[2] + 3.5, vb[3])
+    canvas.stack(vb[2] + 2.0, vb[1], vb[2] + 3.5, vb[3], "Metal1", "Metal2")
+    canvas.rect("Metal2", vb[2] + 2.0, vb[1], -135.02, vb[3])
+    canvas.stack(vb_x[0], vb[1] - 0.6, vb_x[1], vb[3] + 0.6, "Metal2", "Metal4")
+    bias_bands = state["bias"]["ports"]["VB"]
+    bias_vb = (min(box[1] for box in bias_bands), max(box[3] for box in bias_bands))
+    bias_left = min(box[0] for box in bias_bands)
+    canvas.rect("Metal4", vb_x[0], 70.0, vb_x[1], bias_vb[1] + 2.0)
+    canvas.rect("Metal4", vb_x[0], bias_vb[1], bias_left + 2.0, bias_vb[1] + 2.0)
+    canvas.stack(bias_left, bias_vb[0], bias_left + 2.0, bias_vb[1] + 2.0, "Metal2", "Metal4")
+
+    # feed resistor from VCC
+    feed = pcells.place(layout, "rppd", w=f"{UNIT_W}u", l=f"{FEED_L}u", b="0")
+    bottom_pad, top_pad = terminals(layout, feed)
+    feed_x, feed_y = -137.0, vb[3] + 1.5 - draw.um(bottom_pad.bottom)
+    named_instance(layout, top, feed, draw.dbu(feed_x), draw.dbu(feed_y), "RF")
+    devices.append("RF")
+    low = draw.box_um(bottom_pad.moved(draw.dbu(feed_x), draw.dbu(feed_y)))
+    high = draw.box_um(top_pad.moved(draw.dbu(feed_x), draw.dbu(feed_y)))
+    canvas.rect("Metal1", low[0], vb[1], low[2], low[3])
+    canvas.stack(low[0], vb[1], low[2], vb[3], "Metal1", "Metal2")
+    vcc_y = ring_box[3] + 1.6
+    canvas.rect("Metal1", high[0], high[1], high[2], vcc_y + 2.0)
+    canvas.stack(high[0], vcc_y, high[2], vcc_y + 2.0, "Metal1", "Metal2")
+    canvas.rect("Metal2", edge, vcc_y, high[2], vcc_y + 2.0)
+    canvas.pin("Metal2", edge, vcc_y, edge + 2.0, vcc_y + 2.0, "VCC")
+
+    # C_V below the replica
+    cv = canvas.capacitor("CV1", CAP_5P, edge, 8.0)
+    devices.append("CV1")
+    canvas.stack(vb_x[0], 70.0, vb_x[1], 72.0, "Metal4", "TopMetal1")
+    canvas.rect("TopMetal1", vb_x[0], cv["plate"][3] - 2.0, vb_x[1], 72.0)
+
+    # ground rail on TopMetal2 over the tails' emitter bar, with the GND pin at the left edge
+    bar = tails["GND"][0]
+    rail = (edge, bar[1], 140.0, bar[3])
+    canvas.rect("TopMetal2", *rail)
+    canvas.pin("TopMetal2", edge, rail[1], edge + 4.0, rail[3], "GND")
+    middle = (bar[1] + bar[3]) / 2
+    # along the bar, clear of the R_EA lines on Metal5 and the C_B feeds on TopMetal1
+    keep_out = ((7.0, 13.0), (41.0, 47.0))
+    reach = (bar[2] - bar[0]) / 2 - 1.0
+    for x in [step * 6.0 for step in range(-int(reach // 6), int(reach // 6) + 1)]:
+        if not any(low <= abs(x) + 1.0 and abs(x) - 1.0 <= high for low, high in keep_out):
+            canvas.stack(x - 1.0, middle - 1.0, x + 1.0, middle + 1.0, "Metal3", "TopMetal2")
+    tail_ring = state["tail_ring"]
+    for x in (tail_ring[0] - 1.75, tail_ring[2] - 0.25):
+        canvas.rect("Metal1", x, middle - 1.0, x + 2.0, middle + 1.0)
+        canvas.stack(x, middle - 1.0, x + 2.0, middle + 1.0, "Metal1", "TopMetal2")
+
+    # RF route's planes to the rail along the channel
+    canvas.rect("TopMetal2", -2.5, 2.5, 2.5, rail[1] + 1.0)
+    canvas.stack(-1.0, 3.0, 1.0, 5.0, "Metal4", "TopMetal2")
+
+    # R_E dummies onto the tail ring, quad B's ring onto the array's upper dummy band, quad A's onto B's
+    bands = state["bands"]
+    lower_dummy = bands["GND"][0]
+    array = state["array"]
+    canvas.rect("Metal1", array[0] + 0.375, tail_ring[3] - RING_WIDTH, array[0] + 2.375, lower_dummy[3])
+    upper = array[3] - 2.0
+    b_ring, a_ring = state["b_ring"], state["a_ring"]
+    for sign in (-1, 1):
+        x = (min(sign * 12.5, sign * 14.5), max(sign * 12.5, sign * 14.5))
+        canvas.rect("Metal1", x[0], upper, x[1], b_ring[1] + RING_WIDTH)
+        draw.via_array(layout, top, "Via1", draw.box(x[0], upper, x[1], array[3]))
+        canvas.rect("Metal1", x[0], b_ring[3] - RING_WIDTH, x[1], a_ring[1] + RING_WIDTH)
+
+    # replica ring, C_V and the LO bias pair's dummies onto the rail; the left spine to the LO shields
+    canvas.rect("Metal1", ring_box[0] + 2.0, ring_box[3] - RING_WIDTH, ring_box[0] + 4.0, middle + 1.0)
+    canvas.stack(ring_box[0] + 2.0, middle - 1.0, ring_box[0] + 4.0, middle + 1.0, "Metal1", "TopMetal2")
+    canvas.rect("Metal5", edge, cv["metal5"][3] - 1.0, edge + 4.0, middle + 1.0)
+    canvas.stack(edge, middle - 1.0, edge + 4.0, middle + 1.0, "Metal5", "TopMetal2")
+    bias_dummy = state["bias"]["ports"]["GND"][0]
+    canvas.stack(-75.0, bias_dummy[1], -73.0, bias_dummy[3], "Metal2", "Metal4")
+    canvas.rect("Metal4", -75.0, middle - 1.0, -73.0, bias_dummy[3])
+    canvas.stack(-75.0, middle - 1.0, -73.0, middle + 1.0, "Metal4", "TopMetal2")
+    lo_y = state["lo"]["y"]
+    spine = (edge + 4.0, edge + 10.0)
+    canvas.rect("TopMetal2", spine[0], rail[1], spine[1], lo_y + 7.0)
+    for sign in (-1, 1):
+        inner = lo_y + sign * 2.5
+        canvas.stack(spine[0] + 1.0, min(inner, inner + sign * 2.0), spine[0] + 3.0, max(inner, inner + sign * 2.0),
+                     "Metal3", "TopMetal2")
+
+    # C_H at the upper right on IREF, fed from the tails' base bus; its Metal5 down to the rail
+    iref = tails["IREF"][0]
+    ring = state["tail_ring"]
+    canvas.rect("Metal1", iref[0], iref[1], ring[2] - 2.15, iref[3])
+    canvas.stack(ring[2] - 3.65, iref[1], ring[2] - 2.15, iref[3], "Metal1", "Metal2")
+    iref_x = (106.0, 108.0)
+    canvas.rect("Metal2", ring[2] - 3.65, iref[1], iref_x[1], iref[3])
+    canvas.stack(iref_x[0], iref[1] - 1.2, iref_x[1], iref[3], "Metal2", "TopMetal1")
+    hold_bottom = state["b_ring"][1]
+    pitch = _footprint(CAP_5P)
+    hold = [canvas.capacitor(f"CH{index + 1}", CAP_5P, 30.0 + column * pitch, hold_bottom + row * pitch)
+            for index, (column, row) in enumerate(itertools.product(range(2), range(2)))]
+    devices += [f"CH{index}" for index in range(1, 5)]
+    plates = [cap["plate"] for cap in hold]
+    canvas.rect("TopMetal1", min(box[0] for box in plates), min(box[1] for box in plates),
+                max(box[2] for box in plates), max(box[3] for box in plates))
+    canvas.rect("TopMetal1", iref_x[0], iref[1] - 1.2, iref_x[1], min(box[1] for box in plates) + 2.0)
+    right_edge = state["right_edge"] = max(cap["metal5"][2] for cap in hold) + 2.0
+    pin_y = hold_bottom - 30.0
+    canvas.rect("TopMetal1", iref_x[0], pin_y, right_edge, pin_y + 4.0)
+    canvas.pin("TopMetal1", right_edge - 4.0, pin_y, right_edge, pin_y + 4.0, "IREF")
+    ground_x = (136.0, 140.0)
+    canvas.rect("Metal5", ground_x[0], middle - 1.0, ground_x[1], hold_bottom + 1.0)
+    canvas.stack(ground_x[0], middle - 1.0, ground_x[1], middle + 1.0, "Metal5", "TopMetal2")
+
+
+def build(out_dir, sizes=Sizes()):
+    layout = pcells.new_layout()
+    mixer = ff_mixer(layout, sizes)
+    return structure.write(layout, mixer.cell, mixer.ports, mixer.intent, out_dir)

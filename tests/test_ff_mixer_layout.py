@@ -1,0 +1,200 @@
+import json
+import os
+import subprocess
+
+import klayout.db as db
+import pytest
+
+from bout import draw, kit, pcells
+from bout.blocks import ff_mixer
+from bout.checks import centroid, named_devices, read_layout, read_record, rings
+from bout.primitives import DEVICE_PROPERTY, named_instance
+from conftest import ROOT, assert_ports_labelled, draw_structure
+
+SCRIPT = ROOT / "layout" / "ff_mixer.py"
+
+
+@pytest.fixture(scope="session")
+def mixer(tmp_path_factory):
+    out = tmp_path_factory.mktemp("mixer")
+    draw_structure("ff_mixer.py", out)
+    return out / "ff_mixer.gds"
+
+
+def moved_instance(source, target, path, dx_um, dy_um):
+    """A copy with the named instance at the end of path (such as "T/QS1") shifted."""
+    layout, top = read_layout(source)
+    cell = top
+    *groups, leaf = path.split("/")
+    for group in groups:
+        cell = next(layout.cell(item.cell_index) for item in cell.each_inst()
+                    if item.prop_id and layout.properties_hash(item.prop_id).get(DEVICE_PROPERTY) == group)
+    for item in cell.each_inst():
+        if item.prop_id and layout.properties_hash(item.prop_id).get(DEVICE_PROPERTY) == leaf:
+            item.transform(db.Trans(draw.dbu(dx_um), draw.dbu(dy_um)))
+            layout.write(str(target))
+            target.with_suffix(".json").write_text(source.with_suffix(".json").read_text())
+            return target
+    raise AssertionError(f"no instance {path}")
+
+
+# the drawn block
+
+def test_ports_are_the_schematic_pins_labelled_once(mixer):
+    assert_ports_labelled(mixer)
+
+
+def test_rf_enters_at_the_bottom_if_leaves_at_the_top_lo_from_the_left(mixer):
+    layout, top = read_layout(mixer)
+    left, bottom, right, upper = draw.box_um(top.bbox())
+    ports = {item["net"]: item["box"] for item in read_record(mixer)["ports"]}
+    for net in ("RFP", "RFN"):
+        assert ports[net][1] == bottom
+    for net in ("IFP", "IFN"):
+        assert ports[net][3] == upper
+    for net in ("LOP", "LON"):
+        assert ports[net][0] == left
+    # P on the left of the axis, N on the right, at equal distance
+    for first, second in (("RFP", "RFN"), ("IFP", "IFN")):
+        assert ports[first][0] == -ports[second][2] and ports[first][2] < 0
+
+
+def test_rings_enclose_every_active_device_and_shields_cover_the_runs(mixer):
+    assert rings.findings(mixer) == []
+    intent = read_record(mixer)["intent"]
+    assert {entry["net"] for entry in intent["shields"]} == {"RFP", "RFN", "LOP", "LON", "IFP", "IFN"}
+    names = {name for name, _, _ in named_devices(*read_layout(mixer))}
+    npn = {name for name in names if name.startswith(("QA/", "QB/", "T/Q", "V/Q"))}
+    assert npn and npn == set(intent["guard_ring"])
+
+
+def test_quads_arrays_and_tails_share_their_centroids_and_mirror_about_the_axis(mixer):
+    assert centroid.findings(mixer) == []
+    sets = {item["set"] for item in read_record(mixer)["intent"]["matched"]}
+    assert sets == {"quad_a", "quad_b", "re_a", "re_b", "tails_a"}
+
+
+def test_a_tail_unit_moved_off_its_mirror_image_is_found(mixer, tmp_path):
+    moved = moved_instance(mixer, tmp_path / "moved.gds", "T/QS1", -kit.GRID_UM, 0)
+    lines = centroid.findings(moved)
+    assert len(lines) == 1 and "T/QT1" in lines[0]
+
+
+def test_a_coupling_cap_moved_off_its_mirror_image_is_found(mixer, tmp_path):
+    # the MIM plate is the cap's body, so caps are judged like devices
+    moved = moved_instance(mixer, tmp_path / "moved.gds", "CA5", 0, kit.GRID_UM)
+    lines = centroid.findings(moved)
+    assert len(lines) == 1 and "CA5" in lines[0] and "in y" in lines[0]
+
+
+def test_an_r_ea_unit_moved_breaks_its_centroid(mixer, tmp_path):
+    # one of four units moved four grid steps moves their centroid by exactly one
+    moved = moved_instance(mixer, tmp_path / "moved.gds", "RE/RA1", 4 * kit.GRID_UM, 0)
+    lines = centroid.findings(moved)
+    assert any("group P" in line and "from group N" in line for line in lines)
+    inside = moved_instance(mixer, tmp_path / "inside.gds", "RE/RA1", 3 * kit.GRID_UM, 0)
+    assert not any("group" in line for line in centroid.findings(inside))
+
+
+# sizes the primitives cannot draw
+
+@pytest.mark.parametrize("text, match", [
+    ("nx_a=0", "nx_a = 0 is under 1"),
+    ("nx_b=11", "over the npn13G2"),
+    ("re_a_units=0", "re_a_units = 0 is under 1"),
+    ("re_a_units=3", "odd"),
+    ("re_b_units=1", "odd"),
+    ("tail_a_units=0", "tail_a_units = 0 is under 1"),
+    ("tail_a_units=2", "no split"),
+    ("tail_b_units=5", "over the 4"),
+    ("nx_a=four", "not a whole number"),
+    ("width=3", "not a size"),
+])
+def test_sizes_out_of_reach_are_refused(text, match):
+    with pytest.raises(ff_mixer.SizeError, match=match):
+        sizes = ff_mixer.parse_sizes(text)
+        ff_mixer.check_sizes(sizes)
+        ff_mixer.tail_pattern(sizes)
+
+
+def test_the_drawing_script_ends_with_one_line_and_no_file(tmp_path):
+    environment = dict(pcells.klayout_environment(), BOUT_GDS=str(tmp_path), BOUT_SIZES="re_a_units=0",
+                       TMPDIR=str(tmp_path))
+    result = subprocess.run(["klayout", "-zz", "-r", str(SCRIPT)], env=environment, cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert result.stderr.strip().splitlines() == ["ff_mixer: re_a_units = 0 is under 1, so there is nothing to draw"]
+    assert os.listdir(tmp_path) == [] or not list(tmp_path.glob("ff_mixer.*"))
+
+
+# patterns
+
+def test_emitter_pattern_pairs_like_units_about_the_centre():
+    pattern, chain_p, chain_n = ff_mixer.emitter_pattern(ff_mixer.Sizes())
+    assert pattern == "ABCFACCAGCEA"
+    positions = {letter: [index for index, item in enumerate(pattern) if item == letter] for letter in set(pattern)}
+    centre = (len(pattern) - 1) / 2
+    for group in ("A", "C", chain_p, chain_n):
+        members = [index for letter in group for index in positions[letter]]
+        assert sum(members) / len(members) == centre
+    assert pattern.count("A") == pattern.count("C") == 4
+
+
+def test_emitter_chains_run_from_the_coupling_node_to_the_emitter():
+    nets = ff_mixer.emitter_nets("BE", "FG")
+    assert nets["B"] == ("MBP1", "XBP") and nets["E"] == ("EBP", "MBP1")
+    assert nets["F"] == ("MBN1", "XBN") and nets["G"] == ("EBN", "MBN1")
+
+
+def test_tail_pattern_mirrors_p_into_n_about_the_reference():
+    row = ff_mixer.tail_pattern(ff_mixer.Sizes())
+    assert len(row) == 29 and row[14] == "R" and row[13] == "S" and row[15] == "T"
+    assert row.count("P") == row.count("N") == 13
+    swap = {"P": "N", "N": "P", "S": "T", "T": "S", "R": "R"}
+    assert "".join(swap[letter] for letter in reversed(row)) == row
+    positions = {letter: [index for index, item in enumerate(row) if item == letter] for letter in "PN"}
+    assert sum(positions["P"]) / 13 == sum(positions["N"]) / 13 == 14
+
+
+# hierarchical device names
+
+def test_devices_inside_a_named_group_carry_its_name():
+    layout = db.Layout()
+    top, group, leaf = (layout.create_cell(name) for name in ("TOP", "GROUP", "LEAF"))
+    leaf.shapes(layout.layer(1, 0)).insert(db.Box(0, 0, 10, 10))
+    named_instance(layout, group, leaf, 0, 0, "Q1")
+    named_instance(layout, top, group, 0, 0, "QA")
+    named_instance(layout, top, group, 0, 100, "QB", mirror=True)
+    named_instance(layout, top, leaf, 500, 0, "C1")
+    unnamed = layout.create_cell("PLAIN")
+    named_instance(layout, unnamed, leaf, 0, 0, "R1")
+    top.insert(db.CellInstArray(unnamed.cell_index(), db.Trans(0, 300)))
+    assert sorted(name for name, _, _ in named_devices(layout, top)) == ["C1", "QA/Q1", "QB/Q1", "R1"]
+
+
+# the mirror with several outputs
+
+def drawn_mirror(tmp_path, **arguments):
+    out = tmp_path / "mirror.json"
+    pcells.run_klayout(ROOT / "tests" / "cases" / "mirror" / "probe.py",
+                       {"arguments": json.dumps(arguments), "out": out}, cwd=ROOT)
+    return json.loads(out.read_text())
+
+
+def test_mirror_with_outputs_gives_one_bus_per_net(tmp_path):
+    record = drawn_mirror(tmp_path, nx=1, pattern="PSRTN", outputs={"P": "EAP", "N": "EAN", "S": "EBP", "T": "EBN"})
+    nets = [item["net"] for item in record["ports"]]
+    assert sorted(nets) == ["EAN", "EAP", "EBN", "EBP", "GND", "IREF"]
+    bottoms = [item["box"][1] for item in record["ports"] if item["net"].startswith("E")]
+    assert len(set(bottoms)) == 4
+
+
+@pytest.mark.parametrize("pattern, outputs", [("PRN", {"P": "EAP"}), ("PN", {"P": "A", "N": "B"}),
+                                              ("PR", {"P": "A", "N": "B"}), ("pR", {"P": "A"})])
+def test_mirror_pattern_and_outputs_must_agree(tmp_path, pattern, outputs):
+    assert "error" in drawn_mirror(tmp_path, nx=1, pattern=pattern, outputs=outputs)
+
+
+def test_a_lone_reference_is_a_diode_with_no_output(tmp_path):
+    record = drawn_mirror(tmp_path, nx=1, pattern="R", degeneration=["rppd", 2.0, 12.85], reference="VB")
+    assert sorted(item["net"] for item in record["ports"]) == ["GND", "VB"]

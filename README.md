@@ -30,8 +30,8 @@ and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing i
 
 | folder | contents |
 |---|---|
-| `bout/` | the package: `kit.py` (kit paths, layer map, grid, ITF stack), `pcells.py`, `draw.py`, `primitives/`, `checks/`, `extract/`, `analysis/`, `measure/`, `testcells.py` |
-| `layout/` | one `klayout -zz` script per test structure, writing `build/gds/CELL.gds` and the ports and intent in `build/gds/CELL.json` |
+| `bout/` | the package: `kit.py` (kit paths, layer map, grid, ITF stack), `pcells.py`, `draw.py`, `primitives/`, `blocks/`, `checks/`, `extract/`, `analysis/`, `measure/`, `testcells.py` |
+| `layout/` | one `klayout -zz` script per test structure and per block, writing `build/gds/CELL.gds` and the ports and intent in `build/gds/CELL.json` |
 | `xschem/` | schematics; `make netlists` writes `netlists/` from them |
 | `netlists/` | SPICE written by xschem, compared with a fresh netlisting by signoff's rebuilt check |
 | `benches/` | ngspice decks, and `netlist_rc.py`, which reads resistance and capacitance off an extracted netlist; the kit's `.spiceinit` is copied beside the decks at run time, with `set num_threads=1` added |
@@ -39,7 +39,7 @@ and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing i
 | `studies/` | scripts run outside CI, each writing a short report under `doc/studies/` |
 | `signoff/` | `primitives.toml`, the locked limits, `pending`, and `faults/` (the patches of the planted faults) |
 | `tests/` | pytest; `tests/cases/` holds own inputs and `tests/fixtures/` files from elsewhere |
-| `doc/` | `design_review.rst` and short reports |
+| `doc/` | `design_review.rst`, short reports, and `layout_png.py`, which draws a layout's picture such as `ff_mixer.png` |
 
 ## Primitives
 
@@ -91,7 +91,9 @@ band on a Metal3 strap as wide as the emitter.
 The current mirror repeats one npn13G2 unit (never `m=`) in a row that shares one centroid for the
 reference (R) and the outputs (O), such as ORRO for 1:1 and OOROO for 1:4. The reference is
 diode-connected by a Metal1 bar beside its emitter fingers, every base joins one bus (IREF), and
-the output collectors join a Metal2 bus (OUT). With degeneration, each device has its own resistor
+the output collectors join a Metal2 bus (OUT). A row may also be given unit by unit with several
+outputs, each letter on the bus of its net (the mixer's tails: P, N, S and T on EAP, EAN, EBP and
+EBN around one reference), and a row of R alone is a diode on its base bus (the mixer's V_B replica). With degeneration, each device has its own resistor
 unit directly under it, and otherwise the emitters meet on a Metal3 bar as tall as the devices.
 There is no base-current compensation, because a beta helper would put
 the IREF pin two V_BE (about 1.7 V) above GND, over the 1.2 V supply. The guard ring is a closed
@@ -143,14 +145,32 @@ arrays of Via1 and Via2 and lands on the pad through rows of four.
 ## Mixer
 
 `ff_mixer` is drawn in `xschem/ff_mixer.sch` (written by `xschem/ff_mixer_sch.py`) and netlisted
-into `netlists/ff_mixer.spice` by `make netlists`. `signoff/mixer.toml` judges it on that netlist
-at every locked corner and on 40 mismatch samples until the layout exists, so its rows read "met
-on the schematic" and stand in `signoff/pending` as waiting for the layout. The decisions, the
-figures and the CPU count are in `doc/ff_mixer.rst`.
+into `netlists/ff_mixer.spice` by `make netlists`. Its layout is drawn by `bout/blocks/ff_mixer.py`
+(`layout/ff_mixer.py`, `make build/gds/ff_mixer.gds`) from the primitives alone: `hbt_quad` for
+quads A (Nx 4) and B (Nx 1), one `resistor_array` for R_EA and R_EB, `current_mirror` for the tail
+mirror (a row of 29 Nx 1 units on several output buses) and the V_B replica (a lone degenerated
+reference), a `resistor_array` for the LO bias pair, `guard_ring` around each quad and each mirror,
+and `shielded_route` for the RF, LO and IF pairs. The capacitors and the replica's feed resistor are
+the kit's cmim and rppd PCells placed as devices. `signoff/mixer.toml` signs the block off on the
+netlist that signoff extracts from this layout, at every locked corner and on 40 mismatch samples.
+The decisions, the figures beside the schematic's, the picture (`doc/ff_mixer.png`, redrawn by
+`make picture`) and the CPU count are in `doc/ff_mixer.rst`.
+
+| port | edge | metal |
+|---|---|---|
+| RFP, RFN | bottom, either side of the axis | Metal3 |
+| IFP, IFN | top, either side of the axis | Metal3 |
+| LOP, LON | left | Metal3 |
+| VCC | left | Metal2 |
+| GND | left | TopMetal2 |
+| IREF | right | TopMetal1 |
+
+A size that the primitives cannot draw (`BOUT_SIZES="re_a_units=0" make build/gds/ff_mixer.gds`)
+ends the drawing with one line naming the size, and no file is written.
 
 | bench | deck | figures |
 |---|---|---|
-| tone | `benches/mixer_tone.sp`, post `benches/mixer_tone.py` | IIP3 at two levels 3 dB apart (the lower), their spread, the yield flag, IIP2 with the choke correction, odd-bin floor |
+| tone | command `benches/mixer_tone_run.py` on `benches/mixer_tone.sp`, measured by `benches/mixer_tone.py` | a run with the LO alone that sets the chokes' starting current, then IIP3 at two levels 3 dB apart (the lower), their spread, the yield flag, IIP2 with the choke correction, odd-bin floor |
 | gain | `benches/mixer_gain.sp`, post `benches/mixer_gain.py` | conversion gain at 2.4 and 5.8 GHz at the RF pins, flatness |
 | match | `benches/mixer_match.sp` | return loss at 2.4 and 5.8 GHz against 100 ohm, input impedance |
 | dc | `benches/mixer_dc.sp` | supply current with the LO on, IREF pin and V_B, tail headroom, switch V_BC and V_CE over an LO period |
@@ -167,11 +187,15 @@ intent. One broken file is reported and the files after it are still checked.
 
 `make check-centroid` measures every layout with matched or mirrored devices: the matched groups
 of an intent must share one centroid, and mirrored devices must lie symmetric about their axis,
-within one 5 nm grid step. The guard-ring and route structures hold nothing to match and are left
-out by name, and an intent with nothing to match fails.
+within one 5 nm grid step. A device's body is its emitter windows, its resistor body or its MIM
+plate. A named instance that holds named devices (a primitive placed in a block) prefixes their
+names, as in `QA/Q1`. The guard-ring and route structures hold nothing to match and are left out by
+name, and an intent with nothing to match fails. On `ff_mixer` it judges both quads, the P and N
+units of R_EA and of R_EB, the tail mirror's P, N and reference units, and the mirror image about the
+axis of every R_E and tail unit, each quad's outer and inner pairs, and the C_A, C_B and C_I caps.
 
 `make check-rings` (`bout.checks.rings`) runs on every layout. It traces the nets from their
-labels with KLayout's connectivity (Activ, Cont, Metal1 to Metal5 and Via1 to Via4) and reports
+labels with KLayout's connectivity (Activ, Cont, Metal1 to TopMetal2 and their vias) and reports
 each device of the intent's `guard_ring` list that no closed ring on the tie net encloses, each
 ring of the intent whose band Activ, pSD or Metal1 leaves open or whose contacts lie more than
 0.8 um apart, and each shielded net that lacks its side shield or its plane above or below over
@@ -237,14 +261,18 @@ signoff applies to a copy of the project before it rebuilds the layouts.
 | `collector_emitter_short` | Q1's collector strapped to its emitter on Metal2 in `hbt_quad` | lvs |
 | `rppd_contact_spacing` | a contact 0.15 um from the SalBlock of the first rppd unit of every `resistor_array` | drc (the kit's Sal.e, 0.20 um) |
 
-`signoff/mixer.toml` lists the mixer's schematic faults, patches of `xschem/ff_mixer_sch.py` that
-signoff applies before it redraws the schematic and its netlist (`doc/ff_mixer.rst`).
+`signoff/mixer.toml` lists the mixer's faults. The IIP3 faults patch the schematic script and the
+layout generator alike, and their build redraws both, so that signoff extracts the planted layout
+(`doc/ff_mixer.rst`).
 
 | fault | patch | must fail |
 |---|---|---|
-| `degeneration_doubled` | two of the four R_EA units on each side tied to GND | the IIP3 row (not caught, listed in `signoff/pending`) |
+| `degeneration_doubled` | R_EA of two rppd units per side in place of four, in schematic and layout | the IIP3 row |
 | `degeneration_doubled_gain` | the same patch | the gain row |
-| `bias_ratio_swapped` | the tails of quads A and B trade collectors | the IIP3 row |
+| `bias_ratio_swapped` | the tails of quads A and B trade collectors, in schematic and layout | the IIP3 row |
+| `collector_emitter_short` | a Metal1 strap from quad A's IFP plate onto the emitter of QA/Q1 | lvs |
+| `guard_ring_removed` | quad A's ring deleted before it is placed | `make check-rings` |
+| `rppd_contact_spacing` | a contact 0.15 um from the SalBlock of R_EA's first unit | drc |
 
 Each drawing runs with its own TMPDIR, in the Makefile and in `bout.pcells.run_klayout`, because
 the kit's PCell library writes its preprocessed modules under fixed names in TMPDIR and deletes
