@@ -1,11 +1,12 @@
 ff_mixer
 ========
 
-The mixer is drawn as a schematic (``xschem/ff_mixer.sch``, written by ``xschem/ff_mixer_sch.py``)
-and judged by ``signoff run signoff/mixer.toml`` on its netlist, ``netlists/ff_mixer.spice``, until
-the layout exists. Two modified switching quads A and B are fed in parallel from one RF and one
-LO port, their collectors joined at the IF outputs with B's crossed. The block contains npn13G2,
-rppd and cap_cmim only.
+Two modified switching quads A and B are fed in parallel from one RF and one LO port, their
+collectors joined at the IF outputs with B's crossed. The schematic is ``xschem/ff_mixer.sch``
+(written by ``xschem/ff_mixer_sch.py``), and the layout is drawn from the project's primitives by
+``bout/blocks/ff_mixer.py``. ``signoff run signoff/mixer.toml`` signs the block off on the netlist that
+signoff extracts from the layout, which holds the wiring capacitance and no wire resistance. The block
+contains npn13G2, rppd and cap_cmim only.
 
 .. list-table::
    :header-rows: 1
@@ -40,113 +41,232 @@ rppd and cap_cmim only.
    * - quad B
      - four npn13G2 Nx = 1, collectors crossed at the IF
    * - tail mirror
-     - one Nx = 1 reference on IREF, A's tails Nx 10, 2 and 1 per node, B's Nx 1 per node,
-       20 pF (four 5 pF cap_cmim) from the mirror base to GND
+     - one Nx = 1 reference on IREF, thirteen Nx = 1 tails per node of quad A and one per node of
+       quad B, 20 pF (four 5 pF cap_cmim) from the mirror base to GND
    * - V_B replica
-     - npn13G2 Nx = 1 diode over 1.7 kohm rppd, fed from VCC through 350 ohm rppd, 5 pF to GND;
-       V_B is 1.13 V
+     - npn13G2 Nx = 1 diode over 1.7 kohm rppd with a dummy at each end, fed from VCC through
+       350 ohm rppd, 5 pF to GND; V_B is 1.13 V
    * - LO coupling
-     - 2 pF per side, 2 kohm rppd from V_B to each base node
+     - 2 pF per side, 2 kohm rppd from V_B to each base node, with a dummy at each end
    * - IF filter
      - 0.5 pF from each IF output to GND
 
-Results on the schematic
-------------------------
+Layout
+------
 
-``signoff run signoff/mixer.toml`` on the schematic netlist gave these figures, with the margin
-to each binding row in brackets. The Monte Carlo yield at tt is 1.0 (40 of 40 samples at 0 dBm or
-more). Every row stands open in ``signoff/pending`` until the layout exists, because signoff holds
-a row open while its cell has no layout. The stretch IIP2 row reads 36.3 to 69.9 dBm over the 40
-samples, five of them under 40 dBm, and the stretch noise row reads 15.0 dB.
+.. image:: ff_mixer.png
+   :width: 100%
+
+The layout (``bout/blocks/ff_mixer.py``, drawn by ``layout/ff_mixer.py``) is 336 um by 310 um,
+104 123 um2 in signoff's area figure against the 0.14 mm2 stretch row. Every active device comes from
+a primitive, and the picture above (``make picture``, ``doc/layout_png.py``) shows the drawing layers
+of the extracted layout of commit f6932b6.
+
+Every differential path is symmetric about the vertical axis, P on the left and N on the right.
+The RF pair enters at the bottom edge and reaches the two C_A blocks after 9 um, because every um of
+a shielded run puts about 0.3 fF per line on the pins. Each C_A block is a 2 x 2 array of 5 pF cmim
+units on one Metal5 sheet (XAP, XAN) under one TopMetal1 sheet (RFP, RFN). Above the blocks the tail
+mirror spans the middle in one guard ring, then come the R_E array, quad B and quad A, each quad in
+its own ring, and the IF pair leaves quad A's collector plates for the top edge as a shielded run
+with C_I beside it. The LO pair comes in from the left edge to C_L, stacked left of the quads. The V_B
+replica, its feed and C_V sit at the lower left, the LO bias pair under C_L, and C_H at the upper
+right.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - primitive, sizes
+     - placement
+   * - quad A, quad B
+     - ``hbt_quad`` Nx 4 and Nx 1, rows Q1 Q3 Q4 Q2
+     - on the axis, B mirrored so that both quads' IFP plate lies on the left; B's crossed
+       collectors then need no crossing of wires
+   * - R_E array
+     - ``resistor_array`` rppd 2 um by 1 um, row ABCFACCAGCEA with a dummy at each end
+     - on the axis; A and C are R_EA's P and N units, B and E the P chain of R_EB, F and G the N
+       chain, each group mirrored in pairs so that P and N share one centroid
+   * - tail mirror
+     - ``current_mirror`` of 29 Nx 1 units, row NPNPNPNPPNPNPSRTNPNPNNPNPNPNP
+     - on the axis; R the reference, S and T the tails of quad B, P and N thirteen tails of quad A
+       per node, P, N and R on one centroid and every unit the mirror image of its partner
+   * - V_B replica
+     - ``current_mirror`` of one diode-connected Nx 1 unit over its 12.85 um rppd and two dummies
+     - lower left, in its own ring
+   * - LO bias
+     - ``resistor_array`` rppd 2 um by 15.16 um, row AB with a dummy at each end
+     - under C_L
+   * - rings
+     - ``guard_ring`` 0.6 um wide, 1 um clear
+     - around each quad and each mirror, all on GND
+   * - RF, LO, IF pairs
+     - ``shielded_route`` on Metal3, 1 um lines and gaps, planes on Metal2 and Metal4
+     - RF 9 um, LO 98 um, IF 85 um
+
+Each quad's emitter buses are tapped on Metal4 either side of the axis (quad A at 5.5 um, quad B at
+2 um), run down past quad B and the array's upper bands, where each lands on its own band, and end on
+the tail mirror's output buses. R_EA's lower bands reach their C_A block on a 4 um Metal5 line, and
+R_EB's cross to C_B on Metal5. The LO bases leave both quads at their left end and meet on Metal2
+(BP) and Metal3 (BN) outside the rings. Ground is a TopMetal2 rail over the tail mirror's emitter bar,
+stitched to it every 6 um so that every tail's emitter sits at one potential, with the GND pin at the
+left edge. The rail reaches the RF pair's planes down the channel, the replica's ring, C_V, the LO
+bias pair's dummies, C_H and the LO pair's shields, and the quads' rings meet the array's dummy
+bands and the tail ring on Metal1.
+
+``make check-centroid`` finds each quad's pairs, the P and N units of R_EA and of R_EB and the tail
+mirror's P, N and reference units on one centroid, and every R_E and tail unit, the quads' outer and
+inner pairs and the C_A, C_B and C_I caps mirrored about the axis within one grid step. ``make
+check-rings`` finds every npn13G2 inside a closed GND ring and every RF, LO and IF line shielded.
+``make check-rules`` finds no LU.b or wide-line spacing marker.
+
+Three changes of the schematic follow from the primitives. The tails are thirteen Nx 1 units per node
+of quad A in place of Nx 10, 2 and 1, because ``current_mirror`` repeats one unit. Signoff's
+extraction would split the drawn Nx 10 and Nx 2 devices into parallel Nx 1 devices anyway, so only the
+units keep the extracted netlist and the drawing alike. The unit tails give 13 units of current
+against the 12.8 of Nx 10, 2 and 1. The V_B replica and the LO bias pair are arrays with a dummy at
+each end, tied to GND, which the schematic now holds (RD3 to RD6).
+
+Results
+-------
+
+``signoff run signoff/mixer.toml`` on the layout of commit f6932b6 (eight cores) meets every
+binding row and every project row on the extracted netlist at every corner. The schematic's figures
+beside them come from ``signoff sim signoff/mixer.toml tone gain match dc noise --schematic`` on the
+same commit, with the same benches.
 
 .. list-table::
    :header-rows: 1
 
    * - row (limit)
-     - tt
-     - slow_hot
-     - fast_cold
-     - hbt_slow_res_fast
-     - hbt_fast_res_slow
+     - extracted, least to greatest over the corners
+     - schematic
+     - worst moved by
    * - supply (mA) (at most 7)
-     - 5.94 (+1.06)
-     - 5.70 (+1.30)
-     - 5.99 (+1.01)
-     - 5.81 (+1.19)
-     - 6.02 (+0.98)
+     - 5.68 to 5.99
+     - 5.68 to 5.99
+     - 0.00
    * - gain 2.4 GHz (dB) (at least 8)
-     - 12.47 (+4.47)
-     - 11.34 (+3.34)
-     - 13.66 (+5.66)
-     - 12.57 (+4.57)
-     - 12.35 (+4.35)
+     - 11.33 to 13.64
+     - 11.33 to 13.65
+     - 0.00
    * - flatness (dB) (at most 3)
-     - 0.02 (+2.98)
-     - 0.03 (+2.97)
-     - 0.01 (+2.99)
-     - 0.03 (+2.97)
-     - 0.01 (+2.99)
+     - 0.15 to 0.18
+     - 0.003 to 0.03
+     - +0.15
    * - IIP3 (dBm) (at least 5)
-     - 21.17 (+16.17)
-     - 17.93 (+12.93)
-     - 26.08 (+21.08)
-     - 20.19 (+15.19)
-     - 21.42 (+16.42)
+     - 12.11 to 13.64
+     - 17.37 to 22.86 (22.86 at fast_cold a bound)
+     - -5.3
    * - return loss 2.4 GHz (dB) (at least 10)
-     - 29.44 (+19.44)
-     - 23.39 (+13.39)
-     - 23.30 (+13.30)
-     - 28.54 (+18.54)
-     - 28.05 (+18.05)
+     - 16.89 to 18.04
+     - 23.33 to 29.39
+     - -6.4
    * - return loss 5.8 GHz (dB) (at least 10)
-     - 34.67 (+24.67)
-     - 24.01 (+14.01)
-     - 24.47 (+14.47)
-     - 32.27 (+22.27)
-     - 31.03 (+21.03)
+     - 12.03 to 12.99
+     - 23.92 to 34.43
+     - -11.9
+   * - yield over 40 samples (at least 0.8)
+     - 1.0
+     - 1.0
+     -
+   * - level spread (dB) (at most 1)
+     - 0.09 to 0.18
+     - 0.00 to 0.13
+     - +0.05
+   * - IREF pin (V) (at most 1.0)
+     - 0.77 to 0.87
+     - 0.77 to 0.87
+     - 0.00
+   * - tail V_CE (V) (at least 0.19)
+     - 0.273 to 0.328
+     - 0.274 to 0.328
+     - 0.00
+   * - switch V_BC (V) (at most 0.6)
+     - 0.080 to 0.125
+     - 0.080 to 0.124
+     - 0.00
+   * - device V_CE (V) (at most 1.4)
+     - 0.89 to 0.96
+     - 0.89 to 0.94
+     - +0.01
 
-The project's own rows hold at every corner: the two tone levels agree within 0.09 dB, the IREF
-pin sits at 0.77 to 0.87 V, the tails keep at least 0.273 V of V_CE, and the switches' V_BC and
-V_CE stay under 0.124 V and 0.944 V.
+The wiring moves the DC rows by 10 mV at most and the gain by under 0.02 dB. It costs return loss,
+because the RF input now carries about 165 fF per side to GND, the C_A sheet being a short at RF
+(1.4 ohm at 5.8 GHz): 28 fF on each RF pin, 122 fF on the C_A block's Metal5 sheet and 15 fF on C_B's,
+in the extracted netlist. The worst return loss at 5.8 GHz falls from 23.9 to 12.0 dB, 2.0 dB over
+the row. A first drawing with the RF pair run 118 um up the channel between the C_A blocks put 59 fF
+on each pin and gave 10.9 dB, so the pair now ends after 9 um.
+
+The wiring also costs the cancellation. At tt the extracted block reads 13.2 dBm, and quad A alone
+(B's RF path replaced by its impedance) read 13.4 dBm on the schematic with Nx 10, 2 and 1 tails in
+the quad-polarity study (stage ``cuts``, two tones at -25 and -22 dBm). The extracted block therefore
+seems to keep little of the schematic's feedforward gain in IIP3, but the cut has not been run on the
+extracted netlist, and how the parasitics move quad B's IM3 against quad A's is not yet measured.
 
 Mismatch
 --------
 
 The yield row runs the tone bench at -40 dBm per tone on 40 fixed-seed mismatch samples at tt
 and 1.2 V (ngspice seeds 1 to 40). Three stretch rows of ``signoff/mixer.toml`` print the IIP3
-distribution of the same runs. In ``signoff run signoff/mixer.toml`` on the schematic every
-sample reads at least 12.90 dBm (seed 30), the mean is 18.86 dBm and the mean less three sigma
-11.43 dBm, so sigma is 2.47 dB. No sample lies under +5 dBm, and the yield is 1.0.
+distribution of the same runs.
 
-``studies/monte_carlo.py`` ran the same seeds again (``doc/studies/monte_carlo.rst``), which
-reproduces signoff's figures, and added each sample's ratios. The kit's 10 % area sigma on every
-npn13G2 moves I_B/I_A by up to 34 % on one side, because quad B's tail is a single Nx = 1 device
-against a single Nx = 1 reference, while R_EB/R_EA moves by 2.2 % at most. Four of the six
-lowest samples have the current ratio moved by more than 25 % on one side.
+.. list-table::
+   :header-rows: 1
+
+   * - 40 samples at tt
+     - extracted (f6932b6)
+     - schematic (f6932b6)
+     - schematic with Nx 10, 2 and 1 tails (5c6f502)
+   * - least IIP3 (dBm)
+     - 9.88 (seed 10)
+     - 13.68 (seed 2)
+     - 12.90 (seed 30)
+   * - mean IIP3 (dBm)
+     - 13.46
+     - 18.07
+     - 18.86
+   * - mean less three sigma (dBm)
+     - 7.05
+     - 10.97
+     - 11.43
+   * - yield (IIP3 of 0 dBm or more)
+     - 1.0
+     - 1.0
+     - 1.0
+   * - least IIP2 (dBm), stretch row at least 40
+     - 36.66, three samples under 40
+     - 39.29, three under 40
+     - 36.3, five under 40
+
+``studies/monte_carlo.py`` ran the schematic's seeds again (``doc/studies/monte_carlo.rst``), before
+the tails became units, and added each sample's ratios. The kit's 10 % area sigma on every npn13G2
+moved I_B/I_A by up to 34 % on one side, because quad B's tail is a single Nx = 1 device against a
+single Nx = 1 reference, while R_EB/R_EA moved by 2.2 % at most. Thirteen units per node now average
+quad A's share, while quad B's tail and the reference are still single units.
 
 The same study found that a sample's figure can read low. Mismatch unbalances the quads, so the
 LO reaches the IF output at up to 13 dB over the IF fundamental, and the 2.5 ps step's error on
 that component falls on the product bins, where the odd-bin floor does not show it. The long form
-(1.25 ps, reltol 1e-5) on all 40 samples at -40 dBm reads -0.2 to +6.3 dB from the bench, with a
-mean of 19.54 dBm, a sigma of 3.23 dB and the same worst sample (seed 30, 13.07 dBm), so the low
-end that the yield row judges reads alike. On the three samples whose two levels disagreed most
-at 2.5 ps (up to 4.5 dB), the long form's two levels agreed within 0.8 dB. A 5 ps step, tried to
-halve the samples' CPU time, read up to 16.8 dB low, so the samples keep 2.5 ps. IIP2 reads the
-same in both forms (36.3 dBm at worst).
+(1.25 ps, reltol 1e-5) on all 40 schematic samples at -40 dBm read -0.2 to +6.3 dB from the bench,
+with the same worst sample, so the low end that the yield row judges read alike. A 5 ps step, tried
+to halve the samples' CPU time, read up to 16.8 dB low on the schematic and 0.8 and 3.3 dB low on two
+extracted samples (seeds 30 and 1), so the samples keep 2.5 ps. The study has not been rerun on the
+extracted netlist.
 
 Noise
 -----
 
-The noise bench (``doc/mixer_noise.rst``) gives a DSB noise figure of 15.0 dB at tt in
-``signoff run signoff/mixer.toml``, under the 18 dB stretch row. ``studies/noise_contributors.py``
-(``doc/studies/noise_contributors.rst``) puts 74 % of the IF output noise on the tail devices,
-18 % on quad A, 9 % on R_E and about 3 % each on the loads, the source and quad B.
+The noise bench (``doc/mixer_noise.rst``) gives a DSB noise figure of 15.76 dB at tt on the extracted
+netlist and 14.88 dB on the schematic, under the 18 dB stretch row. ``studies/noise_contributors.py``
+(``doc/studies/noise_contributors.rst``, on the schematic with Nx 10, 2 and 1 tails) put 74 % of the
+IF output noise on the tail devices, 18 % on quad A, 9 % on R_E and about 3 % each on the loads, the
+source and quad B.
 
 Corner crossings and supply
 ---------------------------
 
 The specification allows the corners to cross. ``studies/crossings.py`` ran the four benches once
-on the schematic netlist at slow and cold (wcs, -40 C), fast and hot (bcs, 85 C), and with the
+on the schematic netlist with Nx 10, 2 and 1 tails, before the layout, at slow and cold (wcs, -40 C), fast and hot (bcs, 85 C), and with the
 transistors and the resistors on opposite sides at -40 C and at 85 C, all at 1.2 V
 (``doc/studies/crossings.rst``). No row misses at any crossing. The least margins are the tails'
 V_CE at slow and cold (0.252 V against 0.19 V), the IIP3 at hbt_slow_res_fast at 85 C
@@ -157,7 +277,8 @@ sags. The same study ran slow and cold again at 1.14 V and 1.08 V. Gain, IIP3, m
 current move by less than 0.1 dB or 0.1 mA, but the tails' least V_CE falls to 0.202 V and 0.151 V.
 At this crossing, the worst for the tails' headroom, the block therefore holds every row down to
 5 % under 1.2 V, and at 10 % under it the tails reach their knee although the RF figures still
-hold. The other corners were not run at a low supply.
+hold. The other corners were not run at a low supply, and the crossings have not been run on the
+extracted netlist.
 
 Quad polarity and operating point
 ---------------------------------
@@ -270,35 +391,50 @@ R_E is rppd, whose g_m R_E stays within 0.2 % under the PTAT cell of the next re
 Planted faults
 --------------
 
-The schematic faults of ``signoff/mixer.toml`` are patches of ``xschem/ff_mixer_sch.py``, whose
-build redraws the schematic and its netlist. Signoff then runs the named row at every corner on
-the planted copy.
+The IIP3 faults of ``signoff/mixer.toml`` patch ``xschem/ff_mixer_sch.py`` and
+``bout/blocks/ff_mixer.py`` alike, and their build redraws the schematic, its netlist and the layout,
+so that signoff extracts the planted layout and runs the named row at every corner on it. A patch
+of the schematic alone is no longer seen once the block has a layout: a first run with the old
+schematic-only ``bias_ratio_swapped`` read 12.9 to 14.3 dBm, the unplanted layout's IIP3. The three
+layout faults patch the generator alone.
 
 .. list-table::
    :header-rows: 1
 
    * - fault
      - patch
-     - row
-     - result
+     - must fail
+     - result on the extracted layout
    * - ``degeneration_doubled``
-     - two of the four R_EA units on each side tied to GND
+     - R_EA of two units per side in place of four
      - IIP3
-     - 8.64 to 9.84 dBm, not caught (listed miss)
+     - 8.89 to 9.92 dBm, not caught (listed miss; 8.64 to 9.84 dBm on the schematic)
    * - ``degeneration_doubled_gain``
      - the same patch
      - gain
-     - 6.09 to 8.02 dB, caught at four corners
+     - 6.16 to 8.07 dB, caught at four corners
    * - ``bias_ratio_swapped``
      - the tails of quads A and B trade collectors
      - IIP3
-     - -10.09 to -9.05 dBm, caught at every corner
+     - -9.97 to -8.82 dBm, caught at every corner
+   * - ``collector_emitter_short``
+     - a Metal1 strap from quad A's IFP plate onto the emitter of QA/Q1
+     - lvs
+     - caught
+   * - ``guard_ring_removed``
+     - quad A's ring deleted before it is placed
+     - ``make check-rings``
+     - caught ("ff_mixer: QA/Q1 is not enclosed by a closed ring on GND")
+   * - ``rppd_contact_spacing``
+     - a contact 0.15 um from the SalBlock of R_EA's first unit
+     - drc
+     - caught by Sal.e and Rppd.c
 
-The figures come from the planted runs of ``signoff run signoff/mixer.toml`` on the schematic.
-Doubling R_EA lowers IIP3 by about 12 dB but leaves it over the +5 dBm
-row, so the degeneration fault cannot fail this design on IIP3. It stands in ``signoff/pending``
-and the design is not changed to catch it. The same patch costs about 6 dB of gain and fails the
-gain row (review case B4). The layout halves of both faults wait for the layout.
+The figures come from the planted runs of ``signoff run signoff/mixer.toml`` on the layout of commit
+f6932b6. Doubling R_EA lowers IIP3 by about 4 dB on the extracted layout (12 dB on the schematic) and
+leaves it over the +5 dBm row, so the degeneration fault cannot fail this design on IIP3. It stands in
+``signoff/pending`` and the design is not changed to catch it. The same patch costs about 5 dB of gain
+and fails the gain row (review case B4).
 
 Tone bench
 ----------
@@ -330,12 +466,67 @@ reads IM3 within 0.17 dB of it at both corners:
   2.5 ps, because the long form would more than double their CPU time and the worst sample reads
   within 0.2 dB of it.
 
-Each tone run is therefore 640 ns, over the plan's 420 ns, and the count below replaces the
-plan's with the figures of one ``.ci/run`` of commit 5c6f502 on a clean clone, held to two cores
-(``taskset -c 0,1``). It took 47.2 minutes. ``make test`` starts the mixer's signoff run at once,
-beside the chain of drawing, pytest, the own checks and the primitives' signoff run, because the
-mixer has no layout yet. The times per run are ngspice's analysis times, which include waiting
-for a core while the chain runs beside, so their sum exceeds signoff's CPU count.
+Start of the tone runs
+----------------------
+
+The extracted netlist costs about twice the schematic's time per step: signoff's extraction adds a
+floating node for each rppd body and 250 wiring capacitors, and the thirteen tail units per node
+that the primitives draw (signoff's extraction also splits a drawn Nx 10 into ten Nx 1 devices).
+A 640 ns tone run took 149 CPU-seconds on the extracted netlist against 85 on the schematic with
+Nx 10, 2 and 1 tails. The tone runs were therefore shortened before any count was touched:
+
+- The chokes start at the pins' mean current with the LO on. A first run with the LO alone
+  (10 ps step, 60 ns) measures each pin's current at the operating point and its mean over the last
+  46 LO periods, and the difference is fed beside each choke from an ideal source until 0.5 ns, when
+  the LO has moved the pins' mean current over. On seed 30 (extracted) this left the odd-bin floor
+  after 200 ns at -128.6 dBc against -82.6 dBc without it; releasing the source at 10 ps gave
+  -119.2 dBc and at 1 ns -113.6 dBc. A clamp of the IF outputs to the supply for the first 40 ns
+  gave -67 dBc and was dropped.
+- The window opens after 240 ns in place of 440 ns, so each level runs 440 ns.
+- KLU solves the matrix. It reads the same IIP3 as ngspice's default solver (13.119 dBm on seed 30
+  both ways) in about 8 % less time.
+
+Both benches ran on one earlier drawing of this layout (its R_EA lines 2 um further out), with
+``signoff sim signoff/mixer.toml tone --corner tt,fast_cold,slow_hot --samples 6``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - IIP3, 640 ns from the operating point (dBm)
+     - IIP3, chokes started, 440 ns (dBm)
+     - odd-bin floor under IM3, started (dB)
+   * - tt
+     - 13.09
+     - 13.14
+     - 41.8
+   * - slow_hot
+     - 12.41
+     - 12.47
+     - 43.9
+   * - fast_cold
+     - 13.26
+     - 13.44
+     - 40.0
+   * - seeds 1 to 5
+     - 15.33, 13.09, 12.88, 13.44, 16.63
+     - 14.95, 12.97, 12.85, 13.46, 17.25
+     - 38.4, 30.3, 35.5, 33.0, 22.7
+
+The two agree within 0.62 dB (seed 5, whose IM3 lies 8 dB under the others' and whose floor is
+22.7 dB under it, still over the 20 dB at which a run reports a bound), which holds the plan's 1 dB
+of IM3 for a shortened start. The long form (``doc/studies/tone_long_form.rst``) has not been rerun
+on the extracted netlist.
+
+CPU count
+---------
+
+One ``.ci/run`` of commit f6932b6 on a clean clone with an empty HOME, held to two cores
+(``taskset -c 0,1``), exited 0 after 77.3 minutes, over the 60 minutes that CI must keep on two
+cores. ``make test`` starts the mixer's signoff run once the layout is drawn, beside the chain of
+drawing, pytest (7.9 minutes), the own checks and the primitives' signoff run (4.6 minutes). The
+mixer's run used 130 minutes of user CPU in 76.8 minutes. The times per run below are ngspice's
+analysis times, which include waiting for a core.
 
 .. list-table::
    :header-rows: 1
@@ -344,43 +535,42 @@ for a core while the chain runs beside, so their sum exceeds signoff's CPU count
      - runs
      - time each
      - total
-   * - tone at two levels, corners
+   * - tone, LO-alone run and two levels, corners
      - 5
-     - 177 to 250 s
-     - 18.3 min
-   * - tone at one level, mismatch samples
+     - 184 to 357 s
+     - 20.6 min
+   * - tone, LO-alone run and one level, mismatch samples
      - 40
-     - 58 to 85 s
-     - 40.3 min
-   * - gain, 2.4 and 5.8 GHz
-     - 5
-     - 38 to 69 s
-     - 4.3 min
-   * - dc and match
-     - 10
-     - 14 to 18 s (dc), under 0.2 s (match)
-     - 1.3 min
-   * - noise at tt
-     - 1
-     - 91 s
-     - 1.5 min
+     - 83 to 122 s
+     - 63.7 min
    * - tone under the two IIP3 faults
      - 10
-     - 111 to 155 s
-     - 22.0 min
-   * - gain under the degeneration fault
-     - 5
-     - 29 to 37 s
-     - 2.6 min
-   * - the mixer's signoff run
+     - 151 to 181 s
+     - 28.0 min
+   * - noise at tt
+     - 1
+     - 235 s
+     - 3.9 min
+   * - gain, dc and match at the corners, gain under the degeneration fault, drc, lvs, pex and
+       the fault builds
      -
      -
-     - 80 min of user CPU, 46.8 min of wall time
-   * - the chain beside it (pytest 6.3 min of wall time beside the mixer, own checks, the
-       primitives' signoff run with 3.3 min of user CPU)
+     - about 14 min
+   * - the chain beside it (pytest, own checks, the primitives' signoff run)
      -
      -
-     - about 13 min of wall time
+     - about 12 min of user CPU
+
+Before the layout the same CI took 47 to 54 minutes. The extracted netlist costs about twice the
+schematic's time per step (see Start of the tone runs), and the shortened start saved about 40 %
+of each tone run, which does not make up for it. In one sample run (seed 1, extracted) 63 % of the
+time went to evaluating the devices, 17 % to factoring the matrix and 5 % to solving it; each of
+the six dummy rppd units, all evaluated as compiled models, cost about 2 % of the run.
+
+The limit of 60 minutes on two cores is not met. Drawing the replica's resistor and the LO bias pair
+as single rppd units without dummies would save about 8 % of every run, and the shortened start
+could serve the gain and dc benches too, but together these leave the run over 60 minutes, because
+the 50 tone runs at 2.5 ps over 440 ns alone take about 110 CPU-minutes.
 
 IIP2 and the bias-tee choke
 ---------------------------
