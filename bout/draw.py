@@ -80,6 +80,10 @@ def via_array(layout, cell, via, shape_box, enclosure=None):
     return columns * rows
 
 
+# TopMetal1 must enclose TopVia1 by 0.42 um, more than Metal5 needs
+STACK_ENCLOSURE = {"TopVia1": 0.42}
+
+
 def via_stack(layout, cell, shape_box, lower, upper):
     """Metal on every level from lower to upper over a box, with via arrays between."""
     first, last = METALS.index(lower), METALS.index(upper)
@@ -87,7 +91,11 @@ def via_stack(layout, cell, shape_box, lower, upper):
         raise DrawError(f"via stack from {lower} to {upper}")
     for level in range(first, last + 1):
         rect(layout, cell, METALS[level], shape_box)
-    return sum(via_array(layout, cell, VIAS[level], shape_box) for level in range(first, last))
+    count = 0
+    for level in range(first, last):
+        enclosure = STACK_ENCLOSURE.get(VIAS[level], VIA_RULES[VIAS[level]][2])
+        count += via_array(layout, cell, VIAS[level], shape_box, enclosure=(enclosure, enclosure))
+    return count
 
 
 def pin(layout, cell, metal, shape_box, net):

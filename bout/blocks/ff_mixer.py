@@ -33,9 +33,6 @@ LO_BIAS_L = 15.16
 REPLICA_L = 12.85
 FEED_L = 2.43
 
-# via enclosure by the lower and the upper metal, where it differs from draw's single figure
-ENCLOSURE = {"TopVia1": (0.1, 0.42), "TopVia2": (0.5, 0.5)}
-
 RING_WIDTH = 0.6
 RING_CLEARANCE = 1.0
 GAP = 2.0
@@ -184,17 +181,7 @@ class Canvas:
         return draw.rect(self.layout, self.cell, metal, draw.box(left, bottom, right, top), purpose)
 
     def stack(self, left, bottom, right, top, lower, upper):
-        """Metal on every level from lower to upper over one box, with via arrays between."""
-        shape = draw.box(left, bottom, right, top)
-        first, last = draw.METALS.index(lower), draw.METALS.index(upper)
-        if first >= last:
-            raise draw.DrawError(f"via stack from {lower} to {upper}")
-        for level in range(first, last + 1):
-            draw.rect(self.layout, self.cell, draw.METALS[level], shape)
-        for level in range(first, last):
-            via = draw.VIAS[level]
-            enclosure = max(ENCLOSURE.get(via, (draw.VIA_RULES[via][2],) * 2))
-            draw.via_array(self.layout, self.cell, via, shape, enclosure=(enclosure, enclosure))
+        draw.via_stack(self.layout, self.cell, draw.box(left, bottom, right, top), lower, upper)
 
     def pin(self, metal, left, bottom, right, top, net):
         self.ports.append(draw.pin(self.layout, self.cell, metal, draw.box(left, bottom, right, top), net))

@@ -62,6 +62,7 @@ def current_mirror(layout, ratio=1, nx=2, spacing=0.0, degeneration=None, patter
     frame = device.bbox()
     pins = npn_pins(layout, device)
     fingers = _fingers(layout, device)
+    pitch = frame.width() + draw.dbu(spacing)
     wire, gap = draw.dbu(WIRE), draw.dbu(GAP)
 
     units = []
@@ -69,12 +70,11 @@ def current_mirror(layout, ratio=1, nx=2, spacing=0.0, degeneration=None, patter
     for index, letter in enumerate(pattern):
         counts[letter] = counts.get(letter, 0) + 1
         unit_name = f"Q{letter}{counts[letter]}"
-        x = index * (frame.width() + draw.dbu(spacing))
+        x = index * pitch
         named_instance(layout, mirror, device, x, 0, unit_name)
         units.append({"name": unit_name, "group": letter,
                       **{key: box.moved(x, 0) for key, box in pins.items()},
                       "finger_right": max(box.right for box in fingers) + x})
-    pitch = frame.width() + draw.dbu(spacing)
     ports = []
 
     # reference: collector joined to its base beside the emitter fingers
