@@ -37,6 +37,10 @@ RING_WIDTH = 0.6
 RING_CLEARANCE = 1.0
 GAP = 2.0
 
+# block edges where the LO, VCC and GND pins and the IF pins lie
+LEFT_EDGE = -186.0
+TOP_EDGE = 310.0
+
 
 @dataclass(frozen=True)
 class Sizes:
@@ -99,15 +103,11 @@ def emitter_pattern(sizes):
     """
     chain_p = SERIES_LETTERS[:sizes.re_b_units]
     chain_n = SERIES_LETTERS[sizes.re_b_units:2 * sizes.re_b_units]
-    pairs = []
-    for index in range(sizes.re_a_units):
-        pairs.append(("A", "A") if index % 2 == 0 else ("C", "C"))
+    order = [("A", "A") if index % 2 == 0 else ("C", "C") for index in range(sizes.re_a_units)]
+    chains = []
     for index in range(0, sizes.re_b_units, 2):
-        pairs.append((chain_p[index], chain_p[index + 1]))
-        pairs.append((chain_n[index], chain_n[index + 1]))
-    # R_EA pairs outermost, alternating A and C, and the chains nearer the centre
-    order = [pairs[index] for index in range(sizes.re_a_units)]
-    chains = pairs[sizes.re_a_units:]
+        chains += [(chain_p[index], chain_p[index + 1]), (chain_n[index], chain_n[index + 1])]
+    # from the ends inwards, R_EA pairs (A and C in turn) and chain pairs alternate
     merged = []
     while order or chains:
         if order:
@@ -236,8 +236,7 @@ def ff_mixer(layout, sizes=Sizes()):
         sheet = (min(lefts), min(unit["plate"][1] for unit in units), max(lefts),
                  max(unit["plate"][3] for unit in units))
         canvas.rect("TopMetal1", *sheet)
-        outer = min(unit["metal5"][0] for unit in units), max(unit["metal5"][2] for unit in units)
-        blocks[side] = {"sheet": sheet, "left": outer[0], "right": outer[1]}
+        blocks[side] = {"sheet": sheet}
         devices += [f"CA{first + index}" for index in range(4)]
     caps_top = caps_bottom + 2 * pitch
 
@@ -397,13 +396,11 @@ def _coupling_nodes(state, devices):
 
     # C_B beside the array, its plate fed from the C_A sheet on TopMetal1
     array = state["array"]
-    state["cb"] = {}
     for net, sign, name, rf_side in (("XBP", -1, "CB1", "P"), ("XBN", 1, "CB2", "N")):
         near = 28.0
         left = -near - _footprint(CAP_B) if sign < 0 else near
         cap = canvas.capacitor(name, CAP_B, left, state["tail_ring"][3] + GAP + 0.19)
         devices.append(name)
-        state["cb"][net] = cap
         band = next(box for box in bands[net])
         x_outer = array[0] + 0.5 if sign < 0 else array[2] - 5.0
         stack = (x_outer, band[1], x_outer + 2.0, band[3])
@@ -437,7 +434,7 @@ def _bases_and_lo(layout, top, state, devices):
     canvas.rect("Metal3", bn_x[0], lon[1], a_ring[0] + 3.2, lon[3])
     lop = a["LOP"][0]
     canvas.rect("Metal2", bp_x[0], lop[1], lop[0] + 0.1, lop[3])
-    a_bn, a_bp = lon, lop
+    a_bn = lon
 
     # quad B, mirrored: LON reaches the left end, LOP the right end, so LOP is carried left
     lon = b["LON"][0]
@@ -446,12 +443,11 @@ def _bases_and_lo(layout, top, state, devices):
     canvas.stack(b_ring[0] + 1.1, lon[1], b_ring[0] + 2.6, lon[3], "Metal1", "Metal3")
     canvas.rect("Metal3", bn_x[0], lon[1], b_ring[0] + 2.6, lon[3])
     canvas.rect("Metal2", bp_x[0], lop[1], lop[2], lop[3])
-    b_bn, b_bp = lon, lop
+    b_bp = lop
 
     # the LO bias pair below the coupling caps, BP and BN on its upper bands
     bias = resistor_array(layout, "rppd", UNIT_W, LO_BIAS_L, "AB", nets={"A": ("BP", "VB"), "B": ("BN", "VB")},
                           dummy_net="GND")
-    bias_box = draw.box_um(bias.cell.bbox())
     bias_x = -78.0
     bias_y = b_bp[1] - 7.16 - 16.27
     bias_ports, bias_bbox = canvas.place(bias, bias_x, bias_y, "RL")
@@ -485,12 +481,12 @@ def _bases_and_lo(layout, top, state, devices):
     canvas.rect("Metal5", cl2["metal5"][2] - 1.0, bn_stack, bn_x[1], bn_stack + 2.0)
 
     # LO pair from the left edge
-    edge = state.setdefault("left_edge", -186.0)
+    edge = LEFT_EDGE
     lo_end = cl_left - 6.0
     lo = shielded_route(layout, [(edge + 2.0, lo_y), (lo_end, lo_y)], nets=("LOP", "LON"))
     top.insert(db.CellInstArray(lo.cell.cell_index(), db.Trans()))
     state["shields"] = list(lo.intent["shields"])
-    state["lo"] = {"y": lo_y, "start": edge + 2.0}
+    state["lo_y"] = lo_y
     for net, sign, cap in (("LOP", 1, cl1), ("LON", -1, cl2)):
         start = next(item for item in lo.ports if item["name"] == f"{net}.start")
         canvas.pin("Metal3", *start["box"], net)
@@ -518,9 +514,7 @@ def _if_outputs(layout, top, state, devices):
 
     # IF pair: plates on Metal1 up to Metal3 just inside quad A's ring, then the route
     route_start = a_ring[3] + 4.0
-    state["if_start"] = route_start
-    top_edge = state["top_edge"] = state.get("top_edge", 310.0)
-    route = shielded_route(layout, [(0.0, route_start), (0.0, top_edge - 2.0)], nets=("IFP", "IFN"))
+    route = shielded_route(layout, [(0.0, route_start), (0.0, TOP_EDGE - 2.0)], nets=("IFP", "IFN"))
     top.insert(db.CellInstArray(route.cell.cell_index(), db.Trans()))
     state["shields"] += route.intent["shields"]
     for net, sign in (("IFP", -1), ("IFN", 1)):
@@ -554,7 +548,7 @@ def _if_outputs(layout, top, state, devices):
 def _bias(layout, top, state, devices, rings, guarded):
     """V_B replica, its feed and C_V at the lower left, C_H at the upper right, and the ground rail."""
     canvas = state["canvas"]
-    edge = state["left_edge"]
+    edge = LEFT_EDGE
     tails = state["tails"]
 
     # replica: a diode over its rppd, in its own ring
@@ -649,7 +643,7 @@ def _bias(layout, top, state, devices, rings, guarded):
     canvas.stack(-75.0, bias_dummy[1], -73.0, bias_dummy[3], "Metal2", "Metal4")
     canvas.rect("Metal4", -75.0, middle - 1.0, -73.0, bias_dummy[3])
     canvas.stack(-75.0, middle - 1.0, -73.0, middle + 1.0, "Metal4", "TopMetal2")
-    lo_y = state["lo"]["y"]
+    lo_y = state["lo_y"]
     spine = (edge + 4.0, edge + 10.0)
     canvas.rect("TopMetal2", spine[0], rail[1], spine[1], lo_y + 7.0)
     for sign in (-1, 1):
@@ -674,7 +668,7 @@ def _bias(layout, top, state, devices, rings, guarded):
     canvas.rect("TopMetal1", min(box[0] for box in plates), min(box[1] for box in plates),
                 max(box[2] for box in plates), max(box[3] for box in plates))
     canvas.rect("TopMetal1", iref_x[0], iref[1] - 1.2, iref_x[1], min(box[1] for box in plates) + 2.0)
-    right_edge = state["right_edge"] = max(cap["metal5"][2] for cap in hold) + 2.0
+    right_edge = max(cap["metal5"][2] for cap in hold) + 2.0
     pin_y = hold_bottom - 30.0
     canvas.rect("TopMetal1", iref_x[0], pin_y, right_edge, pin_y + 4.0)
     canvas.pin("TopMetal1", right_edge - 4.0, pin_y, right_edge, pin_y + 4.0, "IREF")
