@@ -17,7 +17,7 @@ SOURCES := $(wildcard bout/*.py bout/*/*.py)
 # bash's time counts the CPU of every process that signoff waits for
 export TIMEFORMAT := signoff CPU time: %U s user, %S s system, %R s wall
 
-.PHONY: all layouts extract signoff signoff-primitives signoff-mixer test test-jobs test-chain pytest check-centroid check-rings check-paths clean study-quad-im3 study-quad-polarity picture
+.PHONY: all layouts extract signoff signoff-primitives signoff-mixer test test-jobs test-chain pytest check-centroid check-rings check-paths clean study-quad-im3 study-quad-polarity picture tone-one-level
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -82,6 +82,12 @@ test-chain: pytest check-centroid check-rings check-paths check-rules
 
 clean:
 	rm -rf build benches/.spiceinit
+
+# a fault's build runs this in its copy, so that the tone bench takes the lower level alone there
+TONE_LEVELS ?= build/bench/tone_levels
+tone-one-level:
+	@mkdir -p $(dir $(TONE_LEVELS))
+	echo low > $(TONE_LEVELS)
 
 # the committed picture of the mixer's layout, redrawn after the layout changes
 picture: doc/ff_mixer.png

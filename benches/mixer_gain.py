@@ -9,10 +9,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from bout.measure import coherent_spectrum, read_wrdata  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-
-from mixer_tone import analysis_seconds  # noqa: E402
-
 IF_HZ = 100e6
 RUNS = {"2g4": 2.4e9, "5g8": 5.8e9}
 
@@ -37,9 +33,4 @@ def measure(folder):
 
 
 if __name__ == "__main__":
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    lines = measure(folder)
-    log = folder / "run.log"
-    if log.is_file():
-        lines.append(f"analysis_s = {analysis_seconds(log.read_text()):.2f}")
-    print("\n".join(lines))
+    print("\n".join(measure(Path(os.environ.get("SIGNOFF_DIR", ".")))))

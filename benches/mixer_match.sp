@@ -33,6 +33,6 @@ ac lin 1 5.8g 5.8g
 let zin = (v(rfp) - v(rfn)) / (-i(vsp))
 let rl = -db((zin - 100) / (zin + 100))
 echo rl_5g8_db = $&rl
-rusage all
+shell python3 $ROOT/benches/ngspice_cpu.py
 .endc
 .end

@@ -9,7 +9,6 @@ import ast
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -469,15 +468,12 @@ def deck(header, cell, lines, settle_s=SETTLE_S, window_s=WINDOW_S):
 
 
 def run_ngspice(folder, name, text):
+    """One ngspice batch run of text as NAME.sp in folder; returns its log and CPU time."""
     (folder / f"{name}.sp").write_text(text)
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
-        raise NoiseBenchError(f"ngspice failed in {folder} ({name}):\n{log[-2000:]}")
-    return log
+    try:
+        return spice.batch(folder, f"{name}.sp")
+    except spice.SpiceError as error:
+        raise NoiseBenchError(str(error)) from None
 
 
 def header_facts(header):
@@ -495,21 +491,21 @@ def operating_point(folder, header, netlist):
     lines = ["* ff_mixer: operating point of the devices that the noise bench instruments",
              f".include {header}", f".include {netlist}", bench_circuit().rstrip(),
              ".control", "op"] + point_requests(netlist, "x1") + ["rusage all", ".endc", ".end"]
-    log = run_ngspice(folder, "noise_op", "\n".join(lines) + "\n")
-    return read_points(log, "x1"), log
+    run = run_ngspice(folder, "noise_op", "\n".join(lines) + "\n")
+    return read_points(run.log, "x1"), run
 
 
 def prepare(folder, header, netlist):
-    """Temperature, the corner's HBT factors and the operating points, and the operating point's log."""
+    """Temperature, the corner's HBT factors and the operating points, and the operating point's run."""
     spice.write_spiceinit(folder / ".spiceinit")
     temperature_k, section = header_facts(header)
     factors = corner_factors(section.replace("_mismatch", ""))
-    points, log = operating_point(folder, header, netlist)
-    return {"temperature_k": temperature_k, "factors": factors, "points": points}, log
+    points, run = operating_point(folder, header, netlist)
+    return {"temperature_k": temperature_k, "factors": factors, "points": points}, run
 
 
 def noise_run(folder, header, netlist, setup, active=None, settle_s=SETTLE_S, window_s=WINDOW_S):
-    """One transient with the sources of the groups in active (None: all), in folder; returns its log."""
+    """One transient with the sources of the groups in active (None: all), in folder; returns its run."""
     sources = Sources(settle_s - LEAD_S, active)
     cell = instrument(netlist, setup["points"], setup["temperature_k"], setup["factors"], sources)
     (folder / "noise_cell.spice").write_text(cell)
@@ -593,10 +589,10 @@ def signoff_paths(environment):
 
 def main():
     folder, header, netlist = signoff_paths(os.environ)
-    setup, point_log = prepare(folder, header, netlist)
-    log = noise_run(folder, header, netlist, setup)
+    setup, point = prepare(folder, header, netlist)
+    run = noise_run(folder, header, netlist, setup)
     lines, _ = measure(folder)
-    lines.append(f"analysis_s = {analysis_seconds(point_log, log):.2f}")
+    lines.append(f"cpu_s = {point.cpu_s + run.cpu_s:.2f}")
     print("\n".join(lines))
 
 

@@ -8,10 +8,10 @@
 .param scale = 1
 .param tones = 1
 .param alo = 0.1765
-* the default reltol moved IM3 by 2 dB against the long form, and a 5 ps step by 10 dB at fast_cold,
-* where the null is deepest (doc/studies/tone_long_form.rst); KLU reads the same IIP3 as the default
-* solver in less time
-.option reltol=1e-4 klu
+* reltol 1e-4 left a solver error 10 dB under the IM3 at the lower level, and a 5 ps step moved IM3
+* by 10 dB at fast_cold (doc/studies/tone_window.rst, doc/studies/tone_long_form.rst); KLU reads the
+* same IIP3 as the default solver in less time
+.option reltol=1e-5 klu
 
 X1 vcc 0 rfp rfn lop lon pinp pinn iref ff_mixer
 Vpinp ifp pinp 0
@@ -60,30 +60,28 @@ meas tran pinp_on avg i(vpinp) from=40n to=60n
 meas tran pinn_on avg i(vpinn) from=40n to=60n
 let shift_p = pinp_off - pinp_on
 let shift_n = pinn_off - pinn_on
-* reset clears ngspice's analysis time, so each run's time is printed before it
-rusage time
 alterparam shiftp = $&shift_p
 alterparam shiftn = $&shift_n
 alterparam tones = 1
 
-* the two levels
-* the window opens after 240 ns, eleven time constants of the chokes, where the odd-bin floor of the
-* worst mismatch sample lay 28 dB under its IM3 (doc/ff_mixer.rst)
+* each level records its window of 100 ns from 130 ns and 10 ns past it, where benches/mixer_tone.py
+* reads the chokes' remaining decay and takes it out of the window
+* level high
+alterparam scale = 1
 reset
-tran 2.5p 440n 240n 2.5p
+tran 2.5p 240n 130n 2.5p
 linearize
 let vif = v(ifp) - v(ifn)
 let vpin = v(rfp) - v(rfn)
 wrdata tone_high.txt vif vpin
-rusage time
 
+* level low
 alterparam scale = 0.70795
 reset
-tran 2.5p 440n 240n 2.5p
+tran 2.5p 240n 130n 2.5p
 linearize
 let vif = v(ifp) - v(ifn)
 let vpin = v(rfp) - v(rfn)
 wrdata tone_low.txt vif vpin
-rusage all
 .endc
 .end

@@ -1,12 +1,12 @@
 """The tone bench as signoff runs it: both levels at a corner, the lower level alone on a mismatch sample.
 
 Writes its deck from benches/mixer_tone.sp with signoff's header and netlist, runs ngspice in
-$SIGNOFF_DIR and prints the figures of benches/mixer_tone.py.
+$SIGNOFF_DIR and prints the figures of benches/mixer_tone.py and the CPU time of the run. A fault's
+build writes build/bench/tone_levels, naming the one level that its runs take.
 """
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,38 +15,41 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from bout import spice  # noqa: E402
+from bout.measure import MeasureError  # noqa: E402
 import mixer_tone  # noqa: E402
 
 TEMPLATE = ROOT / "benches" / "mixer_tone.sp"
+LEVELS_FILE = ROOT / "build" / "bench" / "tone_levels"
+LEVEL_MARK = re.compile(r"^\* level (\w+)\n", re.MULTILINE)
 
 
-def corner_deck(text):
-    return text
+def level_deck(text, levels):
+    """The template with the runs of the named levels alone."""
+    marks = list(LEVEL_MARK.finditer(text))
+    if not marks:
+        raise SystemExit(f"{TEMPLATE.name} has no '* level NAME' part")
+    names = [mark.group(1) for mark in marks]
+    if sorted(names) != sorted(mixer_tone.LEVELS):
+        raise SystemExit(f"{TEMPLATE.name} has the levels {names}, not {sorted(mixer_tone.LEVELS)}")
+    end = text.find(".endc", marks[-1].end())
+    if end < 0:
+        raise SystemExit(f"{TEMPLATE.name} has no .endc after its levels")
+    blocks = {mark.group(1): text[mark.start():(marks[index + 1].start() if index + 1 < len(marks) else end)]
+              for index, mark in enumerate(marks)}
+    unknown = [name for name in levels if name not in blocks]
+    if unknown or not levels:
+        raise SystemExit(f"no level {unknown or levels} in {TEMPLATE.name}")
+    return text[:marks[0].start()] + "".join(blocks[name] for name in levels) + text[end:]
 
 
-def sample_deck(text):
-    """The LO-alone run, then the lower level alone."""
-    control = text.index(".control")
-    body = text[:control].replace(".param scale = 1\n", f".param scale = {mixer_tone.LEVELS['low']}\n")
-    if f".param scale = {mixer_tone.LEVELS['low']}\n" not in body:
-        raise SystemExit(f"{TEMPLATE.name} has no '.param scale = 1'")
-    levels = text.find("* the two levels", control)
-    if levels < 0:
-        raise SystemExit(f"{TEMPLATE.name} has no '* the two levels' part")
-    first = text[control:levels]
-    run = re.search(r"^tran (\S+) (\S+) (\S+) (\S+)$", text[levels:], re.MULTILINE)
-    if not run:
-        raise SystemExit(f"{TEMPLATE.name} has no tran line for the levels")
-    return body + first + f"""reset
-tran {run.group(1)} {run.group(2)} {run.group(3)} {run.group(4)}
-linearize
-let vif = v(ifp) - v(ifn)
-let vpin = v(rfp) - v(rfn)
-wrdata tone_low.txt vif vpin
-rusage all
-.endc
-.end
-"""
+def chosen_levels(sample):
+    """Both levels at a corner, the lower alone on a sample or where a fault's build asks for it."""
+    if LEVELS_FILE.exists():
+        words = LEVELS_FILE.read_text().split()
+        if words != ["low"]:
+            raise SystemExit(f"{LEVELS_FILE} must hold the one word 'low', not {words}")
+        return ["low"]
+    return ["low"] if sample else ["high", "low"]
 
 
 def main():
@@ -57,20 +60,20 @@ def main():
         if not path.is_file():
             raise SystemExit(f"{path} is missing")
     sample = bool(os.environ.get("SIGNOFF_SEED", "").strip())
-    text = TEMPLATE.read_text()
-    body = sample_deck(text) if sample else corner_deck(text)
-    lines = body.splitlines()
+    levels = chosen_levels(sample)
+    lines = level_deck(TEMPLATE.read_text(), levels).splitlines()
     deck = "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
     (folder / "tone.sp").write_text(deck)
     spice.write_spiceinit(folder / ".spiceinit")
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", "tone.sp"], cwd=folder, env=environment, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
-        raise SystemExit(f"ngspice failed in {folder}:\n{log[-2000:]}")
-    figures = mixer_tone.measure_sample(folder) if sample else mixer_tone.measure(folder)
-    figures.append(f"analysis_s = {mixer_tone.analysis_seconds(log):.2f}")
+    try:
+        run = spice.batch(folder, "tone.sp", "ngspice.log")
+    except spice.SpiceError as error:
+        raise SystemExit(str(error)) from None
+    try:
+        figures = mixer_tone.measure(folder) if levels == ["high", "low"] else mixer_tone.measure_sample(folder)
+    except MeasureError as error:
+        raise SystemExit(f"tone bench: {error}") from None
+    figures.append(f"cpu_s = {run.cpu_s:.2f}")
     print("\n".join(figures))
 
 

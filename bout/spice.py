@@ -4,9 +4,12 @@ import os
 import re
 import shutil
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 from bout import kit
+
+ROOT = Path(__file__).resolve().parent.parent
 
 # hbt, res and cap sections and temperature of each locked corner (signoff/mixer.limits.toml)
 CORNERS = {
@@ -47,6 +50,37 @@ class SpiceError(RuntimeError):
     pass
 
 
+@dataclass(frozen=True)
+class Batch:
+    log: str
+    cpu_s: float
+
+
+def batch(folder, deck, log_name=None):
+    """ngspice -b on deck in folder, with the kit's PDK set; the log is kept beside it.
+
+    A non-zero exit or a line that starts with 'error' fails the run. cpu_s is the user and system
+    CPU of the ngspice process alone, from the rusage that wait4 returns, so that a wait for a core
+    is not counted.
+    """
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not on the PATH")
+    folder = Path(folder)
+    if not (folder / deck).is_file():
+        raise SpiceError(f"{folder / deck} is missing")
+    log_path = folder / (log_name or f"{Path(deck).stem}.log")
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    with open(log_path, "w") as out:
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, env=environment, stdout=out,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    log = log_path.read_text(errors="replace")
+    if process.returncode != 0 or re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
+        raise SpiceError(f"ngspice failed in {folder} ({deck}, exit {process.returncode}):\n{log[-3000:]}")
+    return Batch(log, usage.ru_utime + usage.ru_stime)
+
+
 def write_spiceinit(path):
     """The kit's .spiceinit with ngspice held to one thread, which OMP_NUM_THREADS does not do."""
     text = kit.spiceinit_file().read_text()
@@ -60,7 +94,7 @@ def run(deck, folder, netlists=(), corner="tt", temp_c=None, vdd=1.2, seed=None)
     """Run one deck body in folder with the kit models; returns its 'name = value' figures.
 
     The temperature is the corner's unless temp_c is given. A seed runs the mismatch sections
-    with ngspice's random generator started from it.
+    with ngspice's random generator started from it. $ROOT names the project's root, as in signoff.
     """
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on the PATH")
@@ -73,15 +107,9 @@ def run(deck, folder, netlists=(), corner="tt", temp_c=None, vdd=1.2, seed=None)
     if seed is not None:
         lines.append(f".option seed={int(seed)}")
     lines += [f".include {Path(netlist).resolve()}" for netlist in netlists]
-    lines.append(deck)
+    lines.append(deck.replace("$ROOT", str(ROOT)))
     (folder / "deck.sp").write_text("\n".join(lines) + "\n")
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "ngspice.out").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
-        raise SpiceError(f"ngspice failed in {folder}:\n{log[-3000:]}")
+    log = batch(folder, "deck.sp", "ngspice.out").log
     figures = {}
     for line in log.splitlines():
         match = FIGURE.match(line)

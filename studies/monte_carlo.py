@@ -21,10 +21,9 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from bout import spice  # noqa: E402
-from bout.measure import coherent_spectrum, dbm_available, iip3, iip3_two_levels, read_wrdata  # noqa: E402
+from bout.measure import coherent_spectrum, iip3_two_levels, read_wrdata  # noqa: E402
 import mixer_tone  # noqa: E402
 import mixer_tone_run  # noqa: E402
-from bout.measure import iip2  # noqa: E402
 
 WORK = ROOT / "build" / "studies" / "monte_carlo"
 NETLIST = ROOT / "netlists" / "ff_mixer.spice"
@@ -92,22 +91,16 @@ def ratios(figures):
     return result
 
 
+# the study's own decks keep the 200 ns window after 440 ns that the bench had before the tone window study
+OWN_WINDOW = {"start": 440e-9, "window": 200e-9, "tail": 0.0}
+
+
 def level_iip3(folder, level):
-    time, columns = read_wrdata(folder / f"tone_{level}.txt")
-    if "vif" not in columns:
-        raise SystemExit(f"tone_{level}.txt has no vif")
-    spectrum = coherent_spectrum(time, columns["vif"], mixer_tone.IF_HZ + mixer_tone.IM3_HZ)
-    p_in = dbm_available(mixer_tone.TONE_V * LEVELS[level], 100.0)
-    return iip3(p_in, [spectrum.amplitude(f) for f in mixer_tone.IF_HZ],
-                [spectrum.amplitude(f) for f in mixer_tone.IM3_HZ], spectrum.odd_floor(1e9))
+    return mixer_tone.level(folder / f"tone_{level}.txt", LEVELS[level], **OWN_WINDOW).third
 
 
 def level_iip2(folder, level):
-    time, columns = read_wrdata(folder / f"tone_{level}.txt")
-    spectrum = coherent_spectrum(time, columns["vif"], mixer_tone.IF_HZ + mixer_tone.IM3_HZ + (mixer_tone.IM2_HZ,))
-    p_in = dbm_available(mixer_tone.TONE_V * LEVELS[level], 100.0)
-    return iip2(p_in, [spectrum.amplitude(f) for f in mixer_tone.IF_HZ], spectrum.amplitude(mixer_tone.IM2_HZ),
-                im2_hz=mixer_tone.IM2_HZ, load_ohm=mixer_tone.LOAD_OHM, choke_h=mixer_tone.CHOKE_H)
+    return mixer_tone.level(folder / f"tone_{level}.txt", LEVELS[level], **OWN_WINDOW).iip2_dbm
 
 
 def lo_feedthrough(folder):
@@ -122,10 +115,10 @@ def run_coarse(seed, folder):
     cache = folder / "coarse.json"
     if cache.is_file():
         return json.loads(cache.read_text())
-    body = mixer_tone_run.sample_deck((ROOT / "benches" / "mixer_tone.sp").read_text())
-    if body.count("tran 2.5p 440n 240n 2.5p") != 1:
+    body = mixer_tone_run.level_deck((ROOT / "benches" / "mixer_tone.sp").read_text(), ["low"])
+    if body.count("tran 2.5p 240n 130n 2.5p") != 1:
         raise SystemExit("the sample deck has no 2.5 ps tran line")
-    body = body.replace("tran 2.5p 440n 240n 2.5p", "tran 5p 440n 240n 5p")
+    body = body.replace("tran 2.5p 240n 130n 2.5p", "tran 5p 240n 130n 5p")
     spice.run(body.split("\n", 1)[1], folder, [NETLIST], corner="tt", seed=seed)
     figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in mixer_tone.measure_sample(folder)}
     row = {"iip3_coarse": figures["iip3_dbm"], "bound_coarse": bool(figures["iip3_bound"])}
@@ -155,17 +148,13 @@ def run_filtered(seed):
     cache = folder / "filtered.json"
     if cache.is_file():
         return json.loads(cache.read_text())
-    body = mixer_tone_run.sample_deck((ROOT / "benches" / "mixer_tone.sp").read_text())
+    body = mixer_tone_run.level_deck((ROOT / "benches" / "mixer_tone.sp").read_text(), ["low"])
     body = body.replace(".control", IF_FILTER + ".control", 1)
     body = body.replace("wrdata tone_low.txt vif vpin", "let vlp = v(g4)\nwrdata tone_low.txt vif vpin vlp")
     spice.run(body.split("\n", 1)[1], folder, [NETLIST], corner="tt", seed=seed)
-    time, columns = read_wrdata(folder / "tone_low.txt")
-    p_in = dbm_available(mixer_tone.TONE_V * mixer_tone.LEVELS["low"], 100.0)
     row = {"seed": seed}
     for column in ("vif", "vlp"):
-        spectrum = coherent_spectrum(time, columns[column], mixer_tone.IF_HZ + mixer_tone.IM3_HZ)
-        result = iip3(p_in, [spectrum.amplitude(f) for f in mixer_tone.IF_HZ],
-                      [spectrum.amplitude(f) for f in mixer_tone.IM3_HZ], spectrum.odd_floor(1e9))
+        result = mixer_tone.level(folder / "tone_low.txt", mixer_tone.LEVELS["low"], column=column).third
         row[f"iip3_{column}"], row[f"floor_{column}_dbc"] = result.value_dbm, result.floor_dbc
     cache.write_text(json.dumps(row))
     return row

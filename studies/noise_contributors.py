@@ -52,7 +52,7 @@ def run_case(case):
     folder = WORK / label
     folder.mkdir(parents=True, exist_ok=True)
     spice.write_spiceinit(folder / ".spiceinit")
-    log = mixer_noise.noise_run(folder, header, NETLIST, setup, active)
+    log = mixer_noise.noise_run(folder, header, NETLIST, setup, active).log
     density, bins, gain_usb, gain_lsb = mixer_noise.read_run(folder)
     row = {"label": label, "density": density, "bins": bins, "seconds": mixer_noise.analysis_seconds(log)}
     if label == FULL:
@@ -125,13 +125,13 @@ def main(argv=None):
     WORK.mkdir(parents=True, exist_ok=True)
     header = WORK / "header.spice"
     write_header(header)
-    setup, point_log = mixer_noise.prepare(WORK, header, NETLIST)
+    setup, point = mixer_noise.prepare(WORK, header, NETLIST)
     groups = present_groups(setup)
     cases = [(FULL, None, setup, header), (FLOOR, set(), setup, header)]
     cases += [(group, {group}, setup, header) for group in groups]
     with ProcessPoolExecutor(max_workers=arguments.jobs) as pool:
         rows = {row["label"]: row for row in pool.map(run_case, cases)}
-    text, agrees = report(rows, groups, mixer_noise.analysis_seconds(point_log))
+    text, agrees = report(rows, groups, mixer_noise.analysis_seconds(point.log))
     (ROOT / "doc" / "studies" / "noise_contributors.rst").write_text(text)
     print(text)
     if not agrees:

@@ -104,6 +104,7 @@ def test_an_r_ea_unit_moved_breaks_its_centroid(mixer, tmp_path):
     ("re_a_units=0", "re_a_units = 0 is under 1"),
     ("re_a_units=3", "odd"),
     ("re_b_units=1", "odd"),
+    ("re_b_units=12", "re_b_units = 12 is over the 11 units"),
     ("tail_a_units=0", "tail_a_units = 0 is under 1"),
     ("tail_a_units=2", "no split"),
     ("tail_b_units=5", "over the 4"),
@@ -115,6 +116,14 @@ def test_sizes_out_of_reach_are_refused(text, match):
         sizes = ff_mixer.parse_sizes(text)
         ff_mixer.check_sizes(sizes)
         ff_mixer.tail_pattern(sizes)
+
+
+def test_the_longest_chain_the_letters_allow_is_drawn_in_pattern():
+    sizes = ff_mixer.Sizes(re_b_units=10)
+    ff_mixer.check_sizes(sizes)
+    row, chain_p, chain_n = ff_mixer.emitter_pattern(sizes)
+    assert len(chain_p) == len(chain_n) == 10 and not set(chain_p) & set(chain_n)
+    assert sum(row.count(letter) for letter in chain_p + chain_n) == 20
 
 
 def test_the_drawing_script_ends_with_one_line_and_no_file(tmp_path):

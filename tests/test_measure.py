@@ -14,6 +14,7 @@ from bout.measure import (
     iip3,
     iip3_two_levels,
     read_wrdata,
+    remove_decay,
     v_peak_open,
 )
 from bout.measure.intercept import IIP3Result
@@ -125,6 +126,94 @@ def test_odd_floor_reads_odd_bins_only():
     spectrum = coherent_spectrum(*record(components), TONES)
     assert spectrum.odd_floor(160e6) == pytest.approx(1e-4, rel=1e-6)
     assert spectrum.odd_floor(1e9) == pytest.approx(1e-3, rel=1e-6)
+
+
+@pytest.mark.parametrize("amplitudes", [(1e-5, 3e-5), (3e-5, 1e-5)])
+def test_largest_takes_the_greater_bin_in_both_orders(amplitudes):
+    spectrum = coherent_spectrum(*record([(60e6, amplitudes[0], 0.2), (170e6, amplitudes[1], 1.1)]), [60e6])
+    assert spectrum.largest([60e6, 170e6]) == pytest.approx(3e-5, rel=1e-9)
+
+
+def test_largest_refuses_no_bin_and_an_off_bin_frequency():
+    spectrum = coherent_spectrum(*record([(60e6, 1e-5, 0.0)]), [60e6])
+    with pytest.raises(MeasureError):
+        spectrum.largest([])
+    with pytest.raises(MeasureError):
+        spectrum.largest([60e6, 61e6])
+
+
+# decay
+
+CHOKE_TAU = 10e-6 / 470
+DECAY_WINDOW = 100e-9
+DECAY_TAIL = 10e-9
+DECAY_STEP = 50e-12
+
+
+def decaying(components, decays, step=DECAY_STEP, start=130e-9):
+    """A steady state of cosines over the window and tail, with decays (amplitude, tau) from start."""
+    time = start + np.arange(round((DECAY_WINDOW + DECAY_TAIL) / step) + 1) * step
+    values = np.zeros_like(time)
+    for frequency, amplitude, phase in components:
+        values += amplitude * np.cos(2 * math.pi * frequency * time + phase)
+    for amplitude, tau in decays:
+        values += amplitude * np.exp(-(time - start) / tau)
+    return time, values
+
+
+STEADY = [(110e6, 0.02, 0.3), (120e6, 0.02, 1.7), (100e6, 2e-7, 0.5), (130e6, 2e-7, 2.2)]
+
+
+@pytest.mark.parametrize("tau", [15e-9, 30e-9])
+def test_decay_is_found_and_taken_out(tau):
+    time, values = decaying(STEADY, [(2e-4, tau)])
+    window_time, corrected, decay = remove_decay(time, values, DECAY_WINDOW, DECAY_TAIL, CHOKE_TAU)
+    assert decay.fitted and decay.tau_s == pytest.approx(tau, rel=1e-6)
+    assert decay.amplitude == pytest.approx(2e-4, rel=1e-6)
+    assert len(window_time) == round(DECAY_WINDOW / DECAY_STEP) + 1
+    spectrum = coherent_spectrum(window_time, corrected, [100e6])
+    assert spectrum.amplitude(100e6) == pytest.approx(2e-7, rel=1e-4)
+    # left in, the same decay sits 20 dB over this IM3
+    assert coherent_spectrum(window_time, values[:len(window_time)], [100e6]).amplitude(100e6) > 2e-6
+
+
+def test_decay_of_the_other_sign_and_none():
+    time, values = decaying(STEADY, [(-5e-5, 22e-9)])
+    assert remove_decay(time, values, DECAY_WINDOW, DECAY_TAIL, CHOKE_TAU)[2].amplitude == pytest.approx(-5e-5, rel=1e-6)
+    time, values = decaying(STEADY, [])
+    _, corrected, decay = remove_decay(time, values, DECAY_WINDOW, DECAY_TAIL, CHOKE_TAU)
+    assert abs(decay.amplitude) < 1e-12
+    assert np.max(np.abs(corrected - values[:len(corrected)])) < 1e-12
+
+
+def test_decay_that_grows_takes_the_chokes_time_constant():
+    time, values = decaying(STEADY, [(1e-6, -40e-9)])
+    decay = remove_decay(time, values, DECAY_WINDOW, DECAY_TAIL, CHOKE_TAU)[2]
+    assert not decay.fitted and decay.tau_s == CHOKE_TAU
+
+
+def test_a_second_decay_is_left_in_and_shows_in_the_floor_bins():
+    time, values = decaying(STEADY, [(2e-4, 22e-9), (3e-4, 3e-9)])
+    window_time, corrected, _ = remove_decay(time, values, DECAY_WINDOW, DECAY_TAIL, CHOKE_TAU)
+    spectrum = coherent_spectrum(window_time, corrected, [100e6])
+    assert spectrum.largest([50e6, 60e6, 70e6, 80e6, 90e6]) > 1e-7
+
+
+@pytest.mark.parametrize("window, tail", [(99e-9, DECAY_TAIL), (DECAY_WINDOW, 20e-9), (DECAY_WINDOW, 5e-9)])
+def test_decay_refuses_a_record_of_another_span(window, tail):
+    time, values = decaying(STEADY, [])
+    with pytest.raises(MeasureError):
+        remove_decay(time, values, window, tail, CHOKE_TAU)
+
+
+def test_decay_refuses_garbled_input():
+    time, values = decaying(STEADY, [])
+    with pytest.raises(MeasureError):
+        remove_decay(time, values[:-1], DECAY_WINDOW, DECAY_TAIL, CHOKE_TAU)
+    with pytest.raises(MeasureError):
+        remove_decay(time, values, float("nan"), DECAY_TAIL, CHOKE_TAU)
+    with pytest.raises(MeasureError):
+        remove_decay(time[::-1], values, DECAY_WINDOW, DECAY_TAIL, CHOKE_TAU)
 
 
 # iip3

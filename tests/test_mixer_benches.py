@@ -1,4 +1,5 @@
 import importlib.util
+import json
 import math
 import sys
 
@@ -24,6 +25,7 @@ tone = bench("mixer_tone")
 gain = bench("mixer_gain")
 
 STEP = 5e-12
+TONE_STEP = 50e-12
 
 
 def record(path, window, columns):
@@ -35,21 +37,31 @@ def record(path, window, columns):
     np.savetxt(path, data, header=header, comments="", fmt="%.12e")
 
 
-def two_tone(folder, fundamental, im3, scale):
-    """Tone records of a mixer with a given IF amplitude per tone and an IM3 law, at both levels."""
+def tone_record(path, vif, start=None, span=None, decay=(0.0, 22e-9)):
+    """A tone level's record from the bench's start through its window and tail, with a decay added."""
+    start = tone.START_S if start is None else start
+    span = tone.WINDOW_S + tone.TAIL_S if span is None else span
+    time = start + np.arange(round(span / TONE_STEP) + 1) * TONE_STEP
+    values = vif(time) + decay[0] * np.exp(-(time - start) / decay[1])
+    pin = np.cos(2 * math.pi * 2.41e9 * time)
+    np.savetxt(path, np.column_stack([time, values, pin]), header="time vif vpin", comments="", fmt="%.15e")
+
+
+def two_tone(folder, fundamental, im3, scale, floor=0.0, decay=(0.0, 22e-9)):
+    """Tone records of a mixer with a given IF amplitude per tone and an IM3 law, at both levels.
+
+    floor puts one tone of that amplitude on the 80 MHz bin, where only products of seventh order fall.
+    """
     for level, factor in (("high", 1.0), ("low", tone.LEVELS["low"])):
         a = fundamental * scale * factor
         product = im3 * (scale * factor) ** 3
-        pin = 0.5 * tone.TONE_V * factor
 
         def vif(t, a=a, product=product):
-            return (a * np.cos(2 * math.pi * 110e6 * t) + a * np.cos(2 * math.pi * 120e6 * t)
-                    + product * np.cos(2 * math.pi * 100e6 * t) + product * np.cos(2 * math.pi * 130e6 * t))
+            return (a * np.cos(2 * math.pi * 110e6 * t) + a * np.cos(2 * math.pi * 120e6 * t + 0.4)
+                    + product * np.cos(2 * math.pi * 100e6 * t + 1.1) + product * np.cos(2 * math.pi * 130e6 * t)
+                    + floor * np.cos(2 * math.pi * 80e6 * t + 0.7))
 
-        def vpin(t, pin=pin):
-            return pin * np.cos(2 * math.pi * 2.41e9 * t) + pin * np.cos(2 * math.pi * 2.42e9 * t)
-
-        record(folder / f"tone_{level}.txt", 200e-9, {"vif": vif, "vpin": vpin})
+        tone_record(folder / f"tone_{level}.txt", vif, decay=decay)
 
 
 def figures(lines):
@@ -62,7 +74,15 @@ def test_tone_iip3_against_a_hand_calculation(tmp_path):
     result = figures(tone.measure(tmp_path))
     assert result["iip3_dbm"] == pytest.approx(-37.0 + 40.0, abs=0.02)
     assert result["iip3_spread_db"] == pytest.approx(0.0, abs=0.02)
-    assert result["iip3_ok"] == 1 and result["iip3_levels_agree"] == 1
+    assert result["iip3_ok"] == 1 and result["iip3_levels_agree"] == 1 and result["iip3_bound"] == 0
+
+
+def test_tone_takes_the_chokes_decay_out(tmp_path):
+    # a decay of 0.2 mV, 30 dB over the IM3 at the window's start, is fitted and taken out
+    two_tone(tmp_path, 0.05, 0.05 * 1e-4, 1.0, decay=(2e-4, 23e-9))
+    result = figures(tone.measure(tmp_path))
+    assert result["iip3_dbm"] == pytest.approx(3.0, abs=0.02) and result["iip3_bound"] == 0
+    assert result["decay_low_tau_ns"] == pytest.approx(23.0, rel=1e-3)
 
 
 def test_tone_ok_just_under_zero_dbm(tmp_path):
@@ -71,6 +91,18 @@ def test_tone_ok_just_under_zero_dbm(tmp_path):
     result = figures(tone.measure(tmp_path))
     assert result["iip3_dbm"] == pytest.approx(-0.1, abs=0.02)
     assert result["iip3_ok"] == 0
+
+
+@pytest.mark.parametrize("margin, bound", [(19.5, 1), (20.5, 0)])
+def test_tone_bound_just_past_the_floor_margin(tmp_path, margin, bound):
+    # the floor bin at the lower level lies margin dB under its IM3 (-86.0 dBc there)
+    im3_low = 0.05 * 1e-4 * tone.LEVELS["low"] ** 3
+    floor = im3_low / 10 ** (margin / 20)
+    two_tone(tmp_path, 0.05, 0.05 * 1e-4, 1.0, floor=floor)
+    result = figures(tone.measure_sample(tmp_path))
+    assert result["iip3_bound"] == bound
+    # the bound lies half the missing margin under the true +3 dBm
+    assert result["iip3_dbm"] == pytest.approx(3.0 - (20.0 - margin) / 2 if bound else 3.0, abs=0.02)
 
 
 @pytest.mark.parametrize("missing", ["tone_high.txt", "tone_low.txt"])
@@ -83,24 +115,54 @@ def test_tone_refuses_a_missing_run(tmp_path, missing):
 
 def test_tone_refuses_a_record_without_its_column(tmp_path):
     two_tone(tmp_path, 0.05, 5e-6, 1.0)
-    record(tmp_path / "tone_low.txt", 200e-9, {"vif": lambda t: np.cos(2 * math.pi * 110e6 * t)})
+    np.savetxt(tmp_path / "tone_low.txt", np.column_stack([np.arange(3) * 1e-9 + tone.START_S, np.zeros(3)]),
+               header="time vpin", comments="")
     with pytest.raises(SystemExit):
         tone.measure(tmp_path)
 
 
-def test_tone_refuses_a_window_that_is_not_whole(tmp_path):
+@pytest.mark.parametrize("start, span", [(None, 200e-9), (None, 105e-9), (220e-9, None)])
+def test_tone_refuses_a_record_of_another_window(tmp_path, start, span):
     two_tone(tmp_path, 0.05, 5e-6, 1.0)
-    record(tmp_path / "tone_high.txt", 199e-9, {"vif": lambda t: np.cos(2 * math.pi * 110e6 * t),
-                                                "vpin": lambda t: np.cos(2 * math.pi * 2.41e9 * t)})
-    with pytest.raises(MeasureError):
+    tone_record(tmp_path / "tone_high.txt", lambda t: np.cos(2 * math.pi * 110e6 * t), start=start, span=span)
+    with pytest.raises((MeasureError, SystemExit)):
         tone.measure(tmp_path)
 
 
-def test_analysis_time_is_summed_and_required():
-    log = "Total analysis time (seconds) = 1.5\nx\nTotal analysis time (seconds) = 2.25\n"
-    assert tone.analysis_seconds(log) == pytest.approx(3.75)
-    with pytest.raises(SystemExit):
-        tone.analysis_seconds("no time here")
+TONE_CASES = ROOT / "tests" / "cases" / "tone"
+
+
+def case_record(path, case):
+    """A case of studies/tone_window.py as a record: its 10 MHz phasors over the bench's window and tail,
+    with its decay added back."""
+    time = tone.START_S + np.arange(round((tone.WINDOW_S + tone.TAIL_S) / TONE_STEP) + 1) * TONE_STEP
+    offset = time - tone.START_S
+    values = np.zeros_like(time)
+    for index, (real, imaginary) in enumerate(case["phasors"]):
+        values += (complex(real, imaginary) * np.exp(2j * math.pi * index * case["bin_hz"] * offset)).real
+    values += case["decay_v"] * np.exp(-offset / case["decay_tau_s"])
+    pin = np.cos(2 * math.pi * 2.41e9 * time)
+    np.savetxt(path, np.column_stack([time, values, pin]), header="time vif vpin", comments="", fmt="%.15e")
+
+
+# runs of the extracted mixer: tt at -45 dBm with the bench's former reltol of 1e-4, whose IM3 is mostly
+# solver error; a mismatch sample read from 60 ns, before it settles; tt at -40 dBm as the bench runs it
+@pytest.mark.parametrize("name, bound", [("reltol", True), ("unsettled", True), ("settled", False)])
+def test_floor_on_runs_of_the_extracted_mixer(tmp_path, name, bound):
+    case = json.loads((TONE_CASES / f"{name}.json").read_text())
+    case_record(tmp_path / "tone_low.txt", case)
+    result = tone.level(tmp_path / "tone_low.txt", case["scale"])
+    assert result.third.bound is bound
+    assert result.third.im3_dbc == pytest.approx(case["im3_dbc"], abs=0.05)
+    assert result.third.floor_dbc == pytest.approx(case["floor_dbc"], abs=0.05)
+    assert result.tau_s == pytest.approx(case["decay_tau_s"], rel=1e-3)
+
+
+def test_tone_window_in_the_deck_matches_the_measurement():
+    deck = (ROOT / "benches" / "mixer_tone.sp").read_text()
+    end = (tone.START_S + tone.WINDOW_S + tone.TAIL_S) * 1e9
+    assert deck.count(f"tran 2.5p {end:g}n {tone.START_S * 1e9:g}n 2.5p") == 2
+    assert ".option reltol=1e-5 klu" in deck
 
 
 def gain_records(folder, low, high):
@@ -147,35 +209,58 @@ def test_supply_current_against_a_hand_sum(tmp_path):
     assert figures_["iref_v"] < 1.0
 
 
-def test_analysis_time_script_refuses_a_missing_log(tmp_path):
-    import subprocess
-
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "analysis_time.py")], cwd=tmp_path,
-                            env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}, capture_output=True, text=True)
-    assert result.returncode != 0
-    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 4.5\n")
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "analysis_time.py")], cwd=tmp_path,
-                            env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}, capture_output=True, text=True)
-    assert result.stdout.strip() == "analysis_s = 4.50"
-
-
 run = bench("mixer_tone_run")
 
 
 def test_sample_deck_runs_the_lower_level_alone():
     text = (ROOT / "benches" / "mixer_tone.sp").read_text()
-    deck = run.sample_deck(text)
-    assert f".param scale = {tone.LEVELS['low']}" in deck
-    assert deck.count("tran 2.5p 440n 240n 2.5p") == 1 and "tone_high" not in deck
+    deck = run.level_deck(text, ["low"])
+    assert deck.count("tran 2.5p 240n 130n 2.5p") == 1 and "tone_high" not in deck
+    assert "alterparam scale = 0.70795" in deck and "wrdata tone_low.txt vif vpin" in deck
     assert deck.count("tran 10p 60n 0 10p") == 1 and "alterparam shiftp = $&shift_p" in deck
-    assert "wrdata tone_low.txt vif vpin" in deck and ".option reltol=1e-4" in deck
-    assert run.corner_deck(text) == text
+    assert deck.rstrip().endswith(".endc\n.end")
+    both = run.level_deck(text, ["high", "low"])
+    assert both.count("tran 2.5p 240n 130n 2.5p") == 2 and both.index("tone_high") < both.index("tone_low")
 
 
-def test_sample_deck_refuses_a_template_without_its_level_parameter():
-    text = (ROOT / "benches" / "mixer_tone.sp").read_text().replace(".param scale = 1\n", "")
+@pytest.mark.parametrize("change", [lambda text: text.replace("* level high\n", ""),
+                                    lambda text: text.replace("* level low\n", "* level lower\n"),
+                                    lambda text: text.replace(".endc", ".end")])
+def test_level_deck_refuses_a_garbled_template(change):
+    text = change((ROOT / "benches" / "mixer_tone.sp").read_text())
     with pytest.raises(SystemExit):
-        run.sample_deck(text)
+        run.level_deck(text, ["low"])
+
+
+def test_level_deck_refuses_an_unknown_or_no_level():
+    text = (ROOT / "benches" / "mixer_tone.sp").read_text()
+    for levels in (["middle"], []):
+        with pytest.raises(SystemExit):
+            run.level_deck(text, levels)
+
+
+def test_levels_at_a_corner_a_sample_and_under_a_fault(tmp_path, monkeypatch):
+    monkeypatch.setattr(run, "LEVELS_FILE", tmp_path / "tone_levels")
+    assert run.chosen_levels(sample=False) == ["high", "low"]
+    assert run.chosen_levels(sample=True) == ["low"]
+    (tmp_path / "tone_levels").write_text("low\n")
+    assert run.chosen_levels(sample=False) == ["low"]
+    for garbled in ("", "high\n", "low low\n"):
+        (tmp_path / "tone_levels").write_text(garbled)
+        with pytest.raises(SystemExit):
+            run.chosen_levels(sample=False)
+
+
+def test_fault_build_asks_for_the_lower_level(tmp_path, monkeypatch):
+    import subprocess
+
+    # written into tmp_path, because the mixer's signoff run reads the project's file beside pytest
+    subprocess.run(["make", "-s", "-C", str(ROOT), "tone-one-level", f"TONE_LEVELS={tmp_path / 'tone_levels'}"],
+                   check=True, capture_output=True)
+    monkeypatch.setattr(run, "LEVELS_FILE", tmp_path / "tone_levels")
+    assert run.chosen_levels(sample=False) == ["low"]
+    assert run.LEVELS_FILE.read_text() == "low\n"
+    assert "make tone-one-level" in (ROOT / "signoff" / "mixer.toml").read_text()
 
 
 def test_tone_command_refuses_missing_inputs(tmp_path, monkeypatch):
@@ -192,9 +277,3 @@ def test_sample_measure_on_a_synthetic_record(tmp_path):
     # the synthetic IM3 goes as the cube of the level, so both levels give the same +3 dBm
     assert result["iip3_dbm"] == pytest.approx(-37.0 + 40.0, abs=0.05)
     assert result["iip3_ok"] == 1
-
-
-def test_sample_deck_refuses_a_template_without_its_levels_part():
-    text = (ROOT / "benches" / "mixer_tone.sp").read_text().replace("* the two levels\n", "")
-    with pytest.raises(SystemExit):
-        run.sample_deck(text)

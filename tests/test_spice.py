@@ -1,4 +1,7 @@
+import re
 import subprocess
+import sys
+import time
 
 import pytest
 
@@ -48,3 +51,43 @@ def test_seed_repeats_a_mismatch_draw(tmp_path):
     other = spice.run(deck, tmp_path / "other", seed=4)["xa"]
     assert first == again and first != other
     assert ".option seed=3" in (tmp_path / "first" / "deck.sp").read_text()
+
+
+def test_batch_fails_on_an_error_line(tmp_path):
+    (tmp_path / "bad.sp").write_text("* bad\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nlet x = nosuchvector + 1\n.endc\n.end\n")
+    with pytest.raises(spice.SpiceError, match="ngspice failed"):
+        spice.batch(tmp_path, "bad.sp")
+    assert "nosuchvector" in (tmp_path / "bad.log").read_text()
+
+
+def test_batch_fails_without_ngspice_or_its_deck(tmp_path, monkeypatch):
+    with pytest.raises(spice.SpiceError, match="missing"):
+        spice.batch(tmp_path, "none.sp")
+    (tmp_path / "good.sp").write_text("* good\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n.endc\n.end\n")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(spice.SpiceError, match="not on the PATH"):
+        spice.batch(tmp_path, "good.sp")
+
+
+def test_batch_counts_the_cpu_of_its_run_alone(tmp_path):
+    spice.write_spiceinit(tmp_path / ".spiceinit")
+    (tmp_path / "busy.sp").write_text("* busy\nV1 a 0 sin(0 1 1g)\nR1 a b 1k\nC1 b 0 1p\n.control\n"
+                                      "tran 1p 200n\n.endc\n.end\n")
+    started = time.process_time()
+    run = spice.batch(tmp_path, "busy.sp")
+    assert 0.05 < run.cpu_s < 60
+    # the caller's own CPU is not the run's
+    assert time.process_time() - started < run.cpu_s
+
+
+def test_ngspice_cpu_script_reads_its_ngspice_parent(tmp_path):
+    (tmp_path / "cpu.sp").write_text("* cpu\nV1 a 0 sin(0 1 1g)\nR1 a b 1k\nC1 b 0 1p\n.control\ntran 1p 200n\n"
+                                     f"shell {sys.executable} {ROOT / 'benches' / 'ngspice_cpu.py'}\n.endc\n.end\n")
+    run = spice.batch(tmp_path, "cpu.sp")
+    printed = float(re.search(r"^cpu_s = (\S+)$", run.log, re.MULTILINE).group(1))
+    assert 0 < printed <= run.cpu_s + 0.02
+
+
+def test_ngspice_cpu_script_fails_without_ngspice_above_it():
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "ngspice_cpu.py")], capture_output=True, text=True)
+    assert result.returncode != 0 and "Error" in result.stdout

@@ -84,6 +84,9 @@ def check_sizes(sizes):
         if getattr(sizes, field) % 2:
             raise SizeError(f"{field} = {getattr(sizes, field)} is odd, and the R_E array needs pairs of units "
                             "for one centroid per side")
+    if 2 * sizes.re_b_units > len(SERIES_LETTERS):
+        raise SizeError(f"re_b_units = {sizes.re_b_units} is over the {len(SERIES_LETTERS) // 2} units per chain that "
+                        "the R_E array has letters for")
     if sizes.tail_a_units > 20:
         raise SizeError(f"tail_a_units = {sizes.tail_a_units} is over the 20 a side of the tail row takes")
     if sizes.tail_b_units > 4:

@@ -13,11 +13,13 @@ from bout.measure.intercept import (  # noqa: E402
     iip3,
     iip3_two_levels,
 )
+from bout.measure.decay import Decay, remove_decay  # noqa: E402
 from bout.measure.power import dbm_available, v_peak_open  # noqa: E402
 from bout.measure.spectrum import Spectrum, coherent_spectrum  # noqa: E402
 from bout.measure.wrdata import read_wrdata  # noqa: E402
 
 __all__ = [
+    "Decay",
     "IIP3Result",
     "MeasureError",
     "Spectrum",
@@ -29,5 +31,6 @@ __all__ = [
     "iip3",
     "iip3_two_levels",
     "read_wrdata",
+    "remove_decay",
     "v_peak_open",
 ]

@@ -49,6 +49,13 @@ class Spectrum:
         rotation = np.exp(-2j * math.pi * index * self.bin_hz * self.start)
         return math.degrees(np.angle(self._transform[index] * rotation))
 
+    def largest(self, frequencies):
+        """Largest amplitude over the bins of frequencies, each of which must lie on its bin."""
+        frequencies = list(frequencies)
+        if not frequencies:
+            raise MeasureError("no bin given")
+        return max(self.amplitude(frequency) for frequency in frequencies)
+
     def odd_floor(self, f_max):
         """Largest amplitude over the odd bins from bin 1 up to f_max inclusive."""
         try:
