@@ -90,14 +90,12 @@ def write_spiceinit(path):
     return Path(path)
 
 
-def run(deck, folder, netlists=(), corner="tt", temp_c=None, vdd=1.2, seed=None):
-    """Run one deck body in folder with the kit models; returns its 'name = value' figures.
+def write_deck(deck, folder, netlists=(), corner="tt", temp_c=None, vdd=1.2, seed=None):
+    """deck.sp in folder: one deck body with the kit models, the netlists and the .spiceinit beside it.
 
     The temperature is the corner's unless temp_c is given. A seed runs the mismatch sections
     with ngspice's random generator started from it. $ROOT names the project's root, as in signoff.
     """
-    if shutil.which("ngspice") is None:
-        raise SpiceError("ngspice is not on the PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder / ".spiceinit")
@@ -109,7 +107,15 @@ def run(deck, folder, netlists=(), corner="tt", temp_c=None, vdd=1.2, seed=None)
     lines += [f".include {Path(netlist).resolve()}" for netlist in netlists]
     lines.append(deck.replace("$ROOT", str(ROOT)))
     (folder / "deck.sp").write_text("\n".join(lines) + "\n")
-    log = batch(folder, "deck.sp", "ngspice.out").log
+    return folder / "deck.sp"
+
+
+def run(deck, folder, netlists=(), corner="tt", temp_c=None, vdd=1.2, seed=None):
+    """Run one deck body in folder as write_deck writes it; returns its 'name = value' figures."""
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not on the PATH")
+    path = write_deck(deck, folder, netlists, corner, temp_c, vdd, seed)
+    log = batch(path.parent, path.name, "ngspice.out").log
     figures = {}
     for line in log.splitlines():
         match = FIGURE.match(line)

@@ -46,11 +46,15 @@ fix. A row marked open names the step of the plan that will cover it.
        within 20 dB of the floor, a lower bound is reported. Only an off-bin tone or a window that
        is not whole voids a run.
      - ``tests/test_measure.py`` holds synthetic spectra with the IM3 product 19.5 dB and
-       20.5 dB above the odd-bin floor, reported as the bound and as measured. Every run of the
-       mixer's tone bench prints its floor, about 150 dB under the fundamental. The long form
+       20.5 dB above the floor, reported as the bound and as measured, and
+       ``tests/test_mixer_benches.py`` does the same through the tone bench. The mixer's tone bench
+       takes its floor from the 10 MHz bins where only products of fifth order and above fall,
+       which show the solver's error that the odd bins of a 200 ns window missed
+       (``doc/studies/tone_window.rst``): tt at -45 dBm with reltol 1e-4 and a mismatch sample
+       read before it settles report bounds in ``tests/cases/tone``. The bench's reltol is 1e-5,
+       where the floor lies 33 dB under the IM3 at tt, and the long form
        (``doc/studies/tone_long_form.rst``, half the step and a tenth of the reltol, two levels
-       10 dB apart) agrees with the short form within 1 dB of IM3 at tt, after the short form's
-       reltol was tightened to 1e-4 (with the default it lay 1.9 dB off).
+       10 dB apart, on the extracted netlist) agrees with it within 1 dB of IM3.
    * - R4
      - The extracted netlist dropped the wire and via resistance that adds 10 to 30 ohm to a
        75 ohm R_E, because signoff's pex keeps capacitance only and Magic's resistance extraction
@@ -75,10 +79,10 @@ fix. A row marked open names the step of the plan that will cover it.
        the IF DC split leaked into every bin.
      - medium
      - The choke is 10 uH (21 ns) and every transient starts from the operating point.
-     - Every two-tone run prints its odd-bin floor. At the mixer's tone levels, 220 ns of
-       settling left the decay of the LO start's IF step 20 dB over the IM3 in mismatch samples,
-       so the tone bench opens its window after 440 ns (twenty time constants), where the floor
-       lies about 150 dB under the fundamental.
+     - Every two-tone run prints its floor. The mixer's tone bench starts the chokes at the pins'
+       mean current with the LO on, opens its 100 ns window after 130 ns and takes what is left of
+       the chokes' decay out of it, which holds every studied corner and mismatch sample within
+       0.21 dB of the IM3 read after 340 ns (``doc/studies/tone_window.rst``).
    * - R6
      - The CPU budget did not close: 55 tone runs at 3 CPU-minutes exceed the 60 minute limit of
        CI on two cores before any other bench.
@@ -286,8 +290,9 @@ findings came back. The table gives each with what was done about it. None eased
        over the odd-bin floor, so it reports a bound.
      - medium
      - Show a floor at least 17 dB lower in the long form first.
-     - Taken. With 440 ns of settling the long form's floor lies 168 dB under the fundamental,
-       and IM3 at its lower level is measured, not bounded (``doc/studies/tone_long_form.rst``).
+     - Taken. The long form's floor is the bench's, the bins of fifth order and above, and at its
+       lower level the IM3 is measured, not bounded (``doc/studies/tone_long_form.rst``, on the
+       extracted netlist).
    * - B6
      - The 20 pF bypass is oversized: 5 pF gave 23.2 dBm against 23.0 dBm.
      - low
@@ -316,5 +321,6 @@ findings came back. The table gives each with what was done about it. None eased
      - Size them under 22 ns or start from a saved LO-on state.
      - Taken in the schematic: the LO bias (2 kohm with 2 pF) is 4 ns, the V_B decoupling (5 pF
        on about 290 ohm) 1.5 ns, and the kit's thermal network of an npn13G2 (rth times cth) about
-       5 ns at Nx = 1 and 4. The slowest pole is the chokes' 21 ns, and the tone bench settles
-       for twenty of it (``doc/ff_mixer.rst``).
+       5 ns at Nx = 1 and 4. The slowest pole is the chokes', which the block's output stretches to
+       22 to 25 ns, and the tone bench takes what is left of it out of its window
+       (``doc/ff_mixer.rst``).

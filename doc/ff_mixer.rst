@@ -445,78 +445,62 @@ IIP3 of the two levels is reported, and the project row ``iip3_level_spread`` fa
 1 dB, because a cancelling mixer can show a null at one level where fifth-order products offset
 the third-order residue. The chosen point shows exactly that. At -22 and -25 dBm, where the study
 ran, and at -31 and -34 dBm its two levels differed by up to 3.1 dB at one corner, so the levels
-were lowered as far as the hand-analysis rule (IM3 30 dB over the odd-bin floor) allows. A
-mismatch sample runs the lower level alone, because it only feeds the yield and IIP2 rows.
+were lowered as far as the hand-analysis rule (IM3 30 dB over the floor) allows. A mismatch sample
+runs the lower level alone, because it only feeds the yield and IIP2 rows, and so does a run under
+one of the IIP3 faults, whose build asks for it (``make tone-one-level`` writes
+``build/bench/tone_levels``), because the spread is judged on the unplanted block. The lower level
+alone reads at least the lower of the two, so a fault run at one level is caught no more easily.
 
-Three numerical settings are fixed by the long form (``doc/studies/tone_long_form.rst``), which
-runs the bench's deck with a 1.25 ps step and reltol = 1e-5 at tt and fast_cold. It puts IIP3 at
-21.18 dBm at both -37 and -47 dBm at tt and at 26.09 dBm at fast_cold, and the bench's 2.5 ps
-reads IM3 within 0.17 dB of it at both corners:
+Each level is one run from the operating point. The chokes start at the pins' mean current with the
+LO on: a first run with the LO alone (10 ps step, 60 ns) measures each pin's current at the
+operating point and its mean over the last 46 LO periods, and the difference is fed beside each
+choke from an ideal source until 0.5 ns. The level then runs with a 2.5 ps step to 240 ns, and its
+window is the 100 ns from 130 ns, one whole period of every product on the 10 MHz grid. What is
+left of the chokes' decay (10 uH on 470 ohm, about 22 to 25 ns with the block's output) is taken
+out of the window before the transform (``bout.measure.remove_decay``). The record runs 10 ns past
+the window, and its difference from the record 100 ns earlier holds the decay alone, because
+everything else repeats. The two halves of that difference give its time constant, and their mean
+its size.
 
-- With ngspice's default reltol and a 5 ps step, IM3 at tt lay 1.9 dB from the long form's. The
-  deck sets reltol = 1e-4.
-- At fast_cold, where the null is deepest, a 5 ps step left IM3 10 dB over the long form's, and the
-  two levels 4.7 dB apart. With 2.5 ps they agree within 1 dB, so the step is 2.5 ps.
-- After ten time constants of the chokes (220 ns), the decay of the IF step that the LO start
-  leaves in a mismatch sample lay 20 dB over the IM3 at the lower level, and three samples read
-  as bounds under 0 dBm. The window opens after twenty time constants (440 ns), where the odd-bin
-  floor lies 140 to 165 dB under the fundamental. 330 ns left it 25 dB under the IM3.
-- In a mismatch sample the LO reaches the IF output, and 2.5 ps reads IIP3 up to 6.3 dB low
-  against the long form, with no sign in the odd-bin floor (see Mismatch). The samples keep
-  2.5 ps, because the long form would more than double their CPU time and the worst sample reads
-  within 0.2 dB of it.
+The floor of the bound rule is the largest of the 10 MHz bins at 50 to 90 and 140 to 190 MHz, where
+only products of fifth order and above fall. At these levels those bins hold the run's own error,
+whether it is settling or the solver's, and an IM3 less than 20 dB over them is reported as the
+bound. The 200 MHz bin is left out, because a sixth-order product of the tones with twice the LO
+falls there and a mismatch sample carries it 5 to 20 dB over the other bins. The former odd-bin
+floor of a 200 ns window did not see the solver's error: that error repeats with the window, so it
+falls on the 10 MHz grid, and with reltol = 1e-4 it lay 10 dB under the IM3 at tt and -40 dBm,
+while the odd bins lay 148 dB under the fundamental.
 
-Start of the tone runs
-----------------------
+``studies/tone_window.py`` (``doc/studies/tone_window.rst``) chose these settings. It ran the bench's
+circuit from the operating point to 440 ns on signoff's extracted netlist of 7fb6cff at three
+corners and on ten mismatch samples, and cut a window from each record at every start:
 
-The extracted netlist costs about twice the schematic's time per step: signoff's extraction adds a
-floating node for each rppd body and 250 wiring capacitors, and the thirteen tail units per node
-that the primitives draw (signoff's extraction also splits a drawn Nx 10 into ten Nx 1 devices).
-A 640 ns tone run took 149 CPU-seconds on the extracted netlist against 85 on the schematic with
-Nx 10, 2 and 1 tails. The tone runs were therefore shortened before any count was touched:
-
-- The chokes start at the pins' mean current with the LO on. A first run with the LO alone
-  (10 ps step, 60 ns) measures each pin's current at the operating point and its mean over the last
-  46 LO periods, and the difference is fed beside each choke from an ideal source until 0.5 ns, when
-  the LO has moved the pins' mean current over. On seed 30 (extracted) this left the odd-bin floor
-  after 200 ns at -128.6 dBc against -82.6 dBc without it; releasing the source at 10 ps gave
-  -119.2 dBc and at 1 ns -113.6 dBc. A clamp of the IF outputs to the supply for the first 40 ns
-  gave -67 dBc and was dropped.
-- The window opens after 240 ns in place of 440 ns, so each level runs 440 ns.
+- With reltol = 1e-4 the solver's error at tt sits about 150 dB under 1 V on the 10 MHz grid.
+  At -40 dBm it is 10 dB under the IM3 and moves it by 0.7 dB (IIP3 by 0.4 dB) against
+  reltol = 1e-5, and at -45 and -50 dBm it moves IM3 by 0.8 and 6.0 dB against reltol = 1e-6, with the
+  floor at or over the IM3. The deck sets reltol = 1e-5, which puts the floor 23 dB lower (33 dB under
+  the IM3 at tt and -40 dBm) for about 20 % more CPU per time point.
+- With the decay taken out, every record's IM3 lies within 0.21 dB of its reference (the window from
+  340 ns) from 130 ns on, and within 0.83 dB from 120 ns. Read as it stands, a window needed
+  220 ns for 0.3 dB at reltol = 1e-4. At 130 ns the IM3 lies 33 dB over the floor at tt and -40 dBm,
+  13 dB more than the bound rule asks, and 21 dB over it on seed 31, whose null puts its IM3 near
+  the solver's error at any start.
+- The floor sees a run that has not settled: read from 60 ns, the IM3 of seed 31 lies 6.1 dB over
+  its reference and 3 dB under the floor, so the run reports a bound. The same holds for tt at
+  -45 dBm with reltol = 1e-4. Both are test inputs (``tests/cases/tone``, written by the study), and
+  ``tests/test_mixer_benches.py`` holds them and the bench's own -40 dBm run at tt to the bound rule.
+- A longer first run, the tones in the first run, the tones raised over 20 or 40 ns and a second
+  first run that corrects the chokes by their decay each settled the window as it stands by at most
+  40 ns earlier. The decay that is left comes from the block as well as the chokes, so none of them
+  replaced the decay's removal.
 - KLU solves the matrix. It reads the same IIP3 as ngspice's default solver (13.119 dBm on seed 30
   both ways) in about 8 % less time.
 
-Both benches ran on one earlier drawing of this layout (its R_EA lines 2 um further out), with
-``signoff sim signoff/mixer.toml tone --corner tt,fast_cold,slow_hot --samples 6``:
-
-.. list-table::
-   :header-rows: 1
-
-   * - run
-     - IIP3, 640 ns from the operating point (dBm)
-     - IIP3, chokes started, 440 ns (dBm)
-     - odd-bin floor under IM3, started (dB)
-   * - tt
-     - 13.09
-     - 13.14
-     - 41.8
-   * - slow_hot
-     - 12.41
-     - 12.47
-     - 43.9
-   * - fast_cold
-     - 13.26
-     - 13.44
-     - 40.0
-   * - seeds 1 to 5
-     - 15.33, 13.09, 12.88, 13.44, 16.63
-     - 14.95, 12.97, 12.85, 13.46, 17.25
-     - 38.4, 30.3, 35.5, 33.0, 22.7
-
-The two agree within 0.62 dB (seed 5, whose IM3 lies 8 dB under the others' and whose floor is
-22.7 dB under it, still over the 20 dB at which a run reports a bound), which holds the plan's 1 dB
-of IM3 for a shortened start. The long form (``doc/studies/tone_long_form.rst``) has not been rerun
-on the extracted netlist.
+The long form (``studies/tone_long_form.py``, ``doc/studies/tone_long_form.rst``) runs the bench's
+deck with a 1.25 ps step and reltol = 1e-6 on signoff's extracted netlist at tt, fast_cold and seed
+10, at -37 dBm and 10 dB lower. At -37 dBm the bench's IM3 lies within 0.03 dB of the long form's at
+all three, and the long form's IIP3 at -47 dBm lies 0.07 to 0.20 dB over its IIP3 at -37 dBm, so the
+two levels read third-order products (12.95 and 13.15 dBm at tt).
 
 CPU count
 ---------

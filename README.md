@@ -34,7 +34,7 @@ and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing i
 | `layout/` | one `klayout -zz` script per test structure and per block, writing `build/gds/CELL.gds` and the ports and intent in `build/gds/CELL.json` |
 | `xschem/` | schematics; `make netlists` writes `netlists/` from them |
 | `netlists/` | SPICE written by xschem, compared with a fresh netlisting by signoff's rebuilt check |
-| `benches/` | ngspice decks, and `netlist_rc.py`, which reads resistance and capacitance off an extracted netlist; the kit's `.spiceinit` is copied beside the decks at run time, with `set num_threads=1` added |
+| `benches/` | ngspice decks, `netlist_rc.py`, which reads resistance and capacitance off an extracted netlist, and `ngspice_cpu.py`, which prints a run's CPU time; the kit's `.spiceinit` is copied beside the decks at run time, with `set num_threads=1` added |
 | `rules/` | own KLayout scripts measuring LU.b and the wide-line spacing rules (`make check-rules`, see `rules/README.md`) |
 | `studies/` | scripts run outside CI, each writing a short report under `doc/studies/` |
 | `signoff/` | `primitives.toml`, the locked limits, `pending`, and `faults/` (the patches of the planted faults) |
@@ -170,14 +170,18 @@ ends the drawing with one line naming the size, and no file is written.
 
 | bench | deck | figures |
 |---|---|---|
-| tone | command `benches/mixer_tone_run.py` on `benches/mixer_tone.sp`, measured by `benches/mixer_tone.py` | a run with the LO alone that sets the chokes' starting current, then IIP3 at two levels 3 dB apart (the lower), their spread, the yield flag, IIP2 with the choke correction, odd-bin floor |
+| tone | command `benches/mixer_tone_run.py` on `benches/mixer_tone.sp`, measured by `benches/mixer_tone.py` | a run with the LO alone that sets the chokes' starting current, then IIP3 at two levels 3 dB apart (the lower), each from a 100 ns window after 130 ns with the chokes' decay taken out, their spread, the yield flag, IIP2 with the choke correction, the floor of the bins where only products of fifth order and above fall |
 | gain | `benches/mixer_gain.sp`, post `benches/mixer_gain.py` | conversion gain at 2.4 and 5.8 GHz at the RF pins, flatness |
 | match | `benches/mixer_match.sp` | return loss at 2.4 and 5.8 GHz against 100 ohm, input impedance |
 | dc | `benches/mixer_dc.sp` | supply current with the LO on, IREF pin and V_B, tail headroom, switch V_BC and V_CE over an LO period |
 | noise | command `benches/mixer_noise.py` | DSB noise figure at 2.4 GHz at tt from random sources sized against `.noise` (`doc/mixer_noise.rst`) |
 
 The tone bench also runs on the 40 samples, where the yield row and three stretch rows read the
-IIP3 distribution (worst, mean, mean less three sigma).
+IIP3 distribution (worst, mean, mean less three sigma). A sample runs the lower level alone, and so
+does a run under an IIP3 fault, whose build calls `make tone-one-level`. Every bench prints `cpu_s`,
+the user and system CPU of its ngspice process: the decks end with `benches/ngspice_cpu.py`, which
+reads it from `/proc` because ngspice 45's `rusage` gives no CPU time here, and the commands take
+it from `bout.spice.batch`. `studies/cpu_count.py` sums a signoff run's figures by kind of run.
 
 ## Own checks
 
@@ -263,7 +267,7 @@ signoff applies to a copy of the project before it rebuilds the layouts.
 
 `signoff/mixer.toml` lists the mixer's faults. The IIP3 faults patch the schematic script and the
 layout generator alike, and their build redraws both, so that signoff extracts the planted layout
-(`doc/ff_mixer.rst`).
+(`doc/ff_mixer.rst`), and has the tone bench run the lower level alone.
 
 | fault | patch | must fail |
 |---|---|---|
@@ -287,7 +291,10 @@ report says that it is generated and by what.
 |---|---|---|
 | `studies/quad_im3_sign.py` | `doc/studies/quad_im3_sign.rst` | does one modified quad change the sign of its IM3 with R_E, bias or coupling capacitor |
 | `studies/line_coupling_fd.py` | `doc/studies/line_coupling_fd.rst` | how far Metal3 lines over the substrate couple, by a 2-D finite-difference solve against the method of images and the sidewall plate |
-| `studies/tone_long_form.py` | `doc/studies/tone_long_form.rst` | do the tone bench's step and reltol hold against half the step and a tenth of the reltol, at tt and fast_cold |
+| `studies/tone_long_form.py` | `doc/studies/tone_long_form.rst` | do the tone bench's step and reltol hold against half the step and a tenth of the reltol on the extracted netlist, at tt, fast_cold and one mismatch sample |
+| `studies/tone_window.py` | `doc/studies/tone_window.rst` | how soon the tone bench's window can open, with and without the chokes' decay taken out, and what its floor sees of the solver's error and of a run that has not settled |
+| `studies/tone_profile.py` | `doc/studies/tone_profile.rst` | where the CPU time of one tone level goes on the extracted netlist |
+| `studies/cpu_count.py` | printed | the CPU time of a signoff run's ngspice runs by kind, for `doc/ff_mixer.rst` |
 | `studies/quad_polarity.py` | `doc/studies/quad_polarity.rst` | which polarity and sizes of quad B cancel quad A's IM3 in the two-quad mixer, over the corners, with the voltage budget, faults, Monte Carlo and tail hold |
 | `studies/crossings.py` | `doc/studies/crossings.rst` | does the mixer hold its rows at the corner crossings and with the supply 5 and 10 % low |
 | `studies/monte_carlo.py` | `doc/studies/monte_carlo.rst` | the mismatch samples 3 dB lower, with a coarser and a finer step, and each sample's current and resistor ratios |
