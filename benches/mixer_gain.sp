@@ -1,6 +1,6 @@
 * ff_mixer: conversion gain at 2.4 GHz (LO 2.3 GHz) and at 5.8 GHz (LO 5.7 GHz)
 
-* one tone of 12.6 mV open-circuit peak per side (-31 dBm available), a 20 ns window after 80 ns,
+* one tone of 12.6 mV open-circuit peak per side (-31 dBm available), a 20 ns window after 40 ns,
 * which holds 2 IF periods and a whole number of RF and LO periods at both frequencies
 .param atone = 25.21m
 .param frf = 2.4g
@@ -32,7 +32,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt = 12
 
-tran 5p 100n 80n 5p
+tran 5p 60n 40n 5p
 linearize
 let vif = v(ifp) - v(ifn)
 let vpin = v(rfp) - v(rfn)
@@ -41,7 +41,7 @@ wrdata gain_2g4.txt vif vpin
 alterparam frf = 5.8g
 alterparam flo = 5.7g
 reset
-tran 2.5p 100n 80n 2.5p
+tran 2.5p 60n 40n 2.5p
 linearize
 let vif = v(ifp) - v(ifn)
 let vpin = v(rfp) - v(rfn)

@@ -18,8 +18,8 @@ contains npn13G2, rppd and cap_cmim only.
    * - RFP, RFN
      - RF input, AC-coupled on chip
    * - LOP, LON
-     - LO input, AC-coupled on chip, -8.1 dBm available from 50 ohm per side for 0.166 V peak
-       per side at the switch bases
+     - LO input, AC-coupled on chip, -11.1 dBm available per side from 50 ohm (-8.1 dBm from the
+       100 ohm differential source as a whole) for 0.166 V peak per side at the switch bases
    * - IFP, IFN
      - IF outputs at the joined collectors, which need a DC path to VCC outside the block (2.7 to
        3.0 mA each)
@@ -129,10 +129,11 @@ each end, tied to GND, which the schematic now holds (RD3 to RD6).
 Results
 -------
 
-``signoff run signoff/mixer.toml`` on the layout of commit f6932b6 (eight cores) meets every
-binding row and every project row on the extracted netlist at every corner. The schematic's figures
-beside them come from ``signoff sim signoff/mixer.toml tone gain match dc noise --schematic`` on the
-same commit, with the same benches.
+``signoff run signoff/mixer.toml`` meets every binding row and every project row on the extracted
+netlist at every corner. The figures come from the run of commit f6932b6 (eight cores), and those of
+the tone bench, which changed since, from the run of commit 7f02188, whose layout is the same. The
+schematic's figures beside them come from ``signoff sim signoff/mixer.toml tone gain match dc noise
+--schematic`` on the same commits, with the same benches.
 
 .. list-table::
    :header-rows: 1
@@ -154,9 +155,9 @@ same commit, with the same benches.
      - 0.003 to 0.03
      - +0.15
    * - IIP3 (dBm) (at least 5)
-     - 12.11 to 13.64
-     - 17.37 to 22.86 (22.86 at fast_cold a bound)
-     - -5.3
+     - 12.11 to 13.61
+     - 14.48 to 18.30, each a bound
+     - -2.4 against the bound
    * - return loss 2.4 GHz (dB) (at least 10)
      - 16.89 to 18.04
      - 23.33 to 29.39
@@ -170,9 +171,9 @@ same commit, with the same benches.
      - 1.0
      -
    * - level spread (dB) (at most 1)
-     - 0.09 to 0.18
-     - 0.00 to 0.13
-     - +0.05
+     - 0.01 to 0.03
+     - 0.00, both levels bounds
+     - +0.03
    * - IREF pin (V) (at most 1.0)
      - 0.77 to 0.87
      - 0.77 to 0.87
@@ -190,6 +191,12 @@ same commit, with the same benches.
      - 0.89 to 0.94
      - +0.01
 
+On the schematic every corner's IIP3 is a bound, because the schematic's null puts the IM3 at
+-37 and -40 dBm within 20 dB of the bench's floor at reltol = 1e-5 (15 dB over it at tt, and 7 dB under it at
+fast_cold); the measured values lay 17.4 to 22.9 dBm with the former bench, whose floor did not see the
+solver's error. Of the mismatch samples 32 of 40 are bounds on the schematic and one (seed 38, at
+19.7 dBm) on the extracted netlist.
+
 The wiring moves the DC rows by 10 mV at most and the gain by under 0.02 dB. It costs return loss,
 because the RF input now carries about 165 fF per side to GND, the C_A sheet being a short at RF
 (1.4 ohm at 5.8 GHz): 28 fF on each RF pin, 122 fF on the C_A block's Metal5 sheet and 15 fF on C_B's,
@@ -197,7 +204,7 @@ in the extracted netlist. The worst return loss at 5.8 GHz falls from 23.9 to 12
 the row. A first drawing with the RF pair run 118 um up the channel between the C_A blocks put 59 fF
 on each pin and gave 10.9 dB, so the pair now ends after 9 um.
 
-The wiring also costs the cancellation. At tt the extracted block reads 13.2 dBm, and quad A alone
+The wiring also costs the cancellation. At tt the extracted block reads 12.9 dBm, and quad A alone
 (B's RF path replaced by its impedance) read 13.4 dBm on the schematic with Nx 10, 2 and 1 tails in
 the quad-polarity study (stage ``cuts``, two tones at -25 and -22 dBm). The extracted block therefore
 seems to keep little of the schematic's feedforward gain in IIP3, but the cut has not been run on the
@@ -214,28 +221,28 @@ distribution of the same runs.
    :header-rows: 1
 
    * - 40 samples at tt
-     - extracted (f6932b6)
-     - schematic (f6932b6)
+     - extracted (7f02188)
+     - schematic (7f02188)
      - schematic with Nx 10, 2 and 1 tails (5c6f502)
    * - least IIP3 (dBm)
-     - 9.88 (seed 10)
-     - 13.68 (seed 2)
+     - 9.71 (seed 10)
+     - 15.51 (seed 14), a bound
      - 12.90 (seed 30)
    * - mean IIP3 (dBm)
-     - 13.46
-     - 18.07
+     - 13.32
+     - 17.94
      - 18.86
    * - mean less three sigma (dBm)
-     - 7.05
-     - 10.97
+     - 7.15
+     - 13.65
      - 11.43
    * - yield (IIP3 of 0 dBm or more)
      - 1.0
      - 1.0
      - 1.0
    * - least IIP2 (dBm), stretch row at least 40
-     - 36.66, three samples under 40
-     - 39.29, three under 40
+     - 36.04, four samples under 40
+     - 39.33, three under 40
      - 36.3, five under 40
 
 ``studies/monte_carlo.py`` ran the schematic's seeds again (``doc/studies/monte_carlo.rst``), before
@@ -246,12 +253,15 @@ quad A's share, while quad B's tail and the reference are still single units.
 
 The same study found that a sample's figure can read low. Mismatch unbalances the quads, so the
 LO reaches the IF output at up to 13 dB over the IF fundamental, and the 2.5 ps step's error on
-that component falls on the product bins, where the odd-bin floor does not show it. The long form
-(1.25 ps, reltol 1e-5) on all 40 schematic samples at -40 dBm read -0.2 to +6.3 dB from the bench,
-with the same worst sample, so the low end that the yield row judges read alike. A 5 ps step, tried
-to halve the samples' CPU time, read up to 16.8 dB low on the schematic and 0.8 and 3.3 dB low on two
-extracted samples (seeds 30 and 1), so the samples keep 2.5 ps. The study has not been rerun on the
-extracted netlist.
+that component falls on the product bins, where the odd-bin floor of that bench did not show it.
+The long form (1.25 ps, reltol 1e-5) on all 40 schematic samples at -40 dBm read -0.2 to +6.3 dB from
+that bench, with the same worst sample, so the low end that the yield row judges read alike. A 5 ps
+step, tried to halve the samples' CPU time, read up to 16.8 dB low on the schematic and 0.8 and 3.3 dB
+low on two extracted samples (seeds 30 and 1), so the samples keep 2.5 ps. The study ran with the
+bench's former 200 ns window and reltol of 1e-4 and has not been rerun on the extracted netlist. The
+bench's present floor, the bins of fifth order and above, does see such an error, and on the
+extracted netlist the long form reads seed 10, the least sample, within 0.02 dB of IM3 of the bench
+(``doc/studies/tone_long_form.rst``).
 
 Noise
 -----
@@ -408,7 +418,8 @@ layout faults patch the generator alone.
    * - ``degeneration_doubled``
      - R_EA of two units per side in place of four
      - IIP3
-     - 8.89 to 9.92 dBm, not caught (listed miss; 8.64 to 9.84 dBm on the schematic)
+     - 9.20 to 10.36 dBm, not caught (listed miss; 8.64 to 9.84 dBm on the schematic with the
+       former tone bench)
    * - ``degeneration_doubled_gain``
      - the same patch
      - gain
@@ -416,7 +427,7 @@ layout faults patch the generator alone.
    * - ``bias_ratio_swapped``
      - the tails of quads A and B trade collectors
      - IIP3
-     - -9.97 to -8.82 dBm, caught at every corner
+     - -9.96 to -8.81 dBm, caught at every corner
    * - ``collector_emitter_short``
      - a Metal1 strap from quad A's IFP plate onto the emitter of QA/Q1
      - lvs
@@ -430,8 +441,9 @@ layout faults patch the generator alone.
      - drc
      - caught by Sal.e and Rppd.c
 
-The figures come from the planted runs of ``signoff run signoff/mixer.toml`` on the layout of commit
-f6932b6. Doubling R_EA lowers IIP3 by about 4 dB on the extracted layout (12 dB on the schematic) and
+The IIP3 figures come from the planted runs of ``signoff run signoff/mixer.toml`` of commit 7f02188,
+which take the lower tone level alone, and the others from those of f6932b6. Doubling R_EA lowers
+IIP3 by about 3 dB on the extracted layout (12 dB on the schematic) and
 leaves it over the +5 dBm row, so the degeneration fault cannot fail this design on IIP3. It stands in
 ``signoff/pending`` and the design is not changed to catch it. The same patch costs about 5 dB of gain
 and fails the gain row (review case B4).

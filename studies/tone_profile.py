@@ -66,16 +66,21 @@ def counts(text):
             "capacitors": len(re.findall(r"(?m)^C\S* ", text))}
 
 
+REPEATS = 3
+
+
 def timed(name, text):
+    """The least CPU of REPEATS runs of one netlist, with ngspice's split of that run."""
     folder = WORK / re.sub(r"\W+", "_", name).strip("_")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cell.spice").write_text(text)
     path = spice.write_deck(deck(), folder, netlists=[folder / "cell.spice"])
-    run = spice.batch(folder, path.name, "ngspice.out")
+    run = min((spice.batch(folder, path.name, "ngspice.out") for _ in range(REPEATS)), key=lambda run: run.cpu_s)
     log = run.log
     row = {"name": name, "cpu_s": run.cpu_s}
     for key, label in (("load", "Transient load time"), ("factor", "Transient factor time"),
-                       ("solve", "Transient solve time"), ("points", "Transient timepoints")):
+                       ("solve", "Transient solve time"), ("points", "Transient timepoints"),
+                       ("iterations", "Transient iterations")):
         found = re.findall(rf"{label} = ([-+0-9.eE]+)", log)
         if not found:
             raise SystemExit(f"{folder}/ngspice.out has no {label}")
@@ -92,16 +97,18 @@ def main():
              "Profile of a tone level", "=======================", "",
              "One level of the tone bench at tt, its first run with the LO alone and then 100 ns at 2.5 ps from",
              "the operating point, on signoff's extracted netlist of the mixer and on copies of it with one group",
-             "of elements removed or replaced. Each copy ran alone on an otherwise idle machine. The CPU is that",
-             "of the ngspice process (user and system); load, factor and solve are ngspice's own split of the",
-             "transient's time.", "",
+             f"of elements removed or replaced. Each netlist ran {REPEATS} times, one run at a time, and the least",
+             "CPU of its runs is given, that of the ngspice process (user and system); load, factor and solve are",
+             "ngspice's own split of that run's transient, and points and iterations its time points and Newton",
+             "iterations.", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - netlist", "     - npn13G2, rppd, capacitors", "     - CPU (s)", "     - against as extracted",
-             "     - load (s)", "     - factor (s)", "     - solve (s)"]
+             "     - load (s)", "     - factor (s)", "     - solve (s)", "     - points, iterations"]
     for row in rows:
         lines += [f"   * - {row['name']}", f"     - {row['npn13G2']}, {row['rppd']}, {row['capacitors']}",
                   f"     - {row['cpu_s']:.1f}", f"     - {100 * (row['cpu_s'] / base['cpu_s'] - 1):+.1f} %",
-                  f"     - {row['load']:.1f}", f"     - {row['factor']:.1f}", f"     - {row['solve']:.1f}"]
+                  f"     - {row['load']:.1f}", f"     - {row['factor']:.1f}", f"     - {row['solve']:.1f}",
+                  f"     - {row['points']:.0f}, {row['iterations']:.0f}"]
     share = base["load"] / base["cpu_s"]
     lines += ["", f"As extracted, device evaluation takes {100 * share:.0f} % of the run, factoring"
               f" {100 * base['factor'] / base['cpu_s']:.0f} % and solving {100 * base['solve'] / base['cpu_s']:.0f} %.", ""]
