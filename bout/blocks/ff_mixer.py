@@ -327,8 +327,29 @@ def ff_mixer(layout, sizes=Sizes()):
         "shields": shields,
         "matched": _matched(quad_a, quad_b, emitter, mirror, chain_p, chain_n),
         "mirrored": {"axis_um": 0.0, "pairs": _mirrored(emitter, mirror, quad_a, quad_b)},
+        "parasitic_symmetry": PARASITIC_SYMMETRY,
     }
     return Primitive(top, canvas.ports, intent)
+
+
+# the differential pairs whose wiring capacitance must match, P first, with the limits of the
+# symmetry check; nets are named as the extracted netlist names them
+PARASITIC_SYMMETRY = {
+    "pairs": {
+        "rf": ["RFP", "RFN"],
+        "c_a": ["xap", "xan"],
+        "c_b": ["xbp", "xbn"],
+        "e_a": ["eap", "ean"],
+        "e_b": ["ebp", "ebn"],
+        "bases": ["bp", "bn"],
+        "lo": ["LOP", "LON"],
+        "if": ["IFP", "IFN"],
+    },
+    "total": {"relative": 0.03, "absolute_f": 1e-15},
+    "coupling": {"relative": 0.05, "absolute_f": 0.5e-15},
+    "differential": {"limit_f": 2e-15, "between": [["e_a", "e_b"], ["e_a", "c_b"], ["e_b", "c_a"]]},
+    "misses": [],
+}
 
 
 def _ring(layout, top, bbox, names):
