@@ -1,3 +1,4 @@
+import itertools
 import json
 import os
 import subprocess
@@ -140,13 +141,38 @@ def test_the_drawing_script_ends_with_one_line_and_no_file(tmp_path):
 
 def test_emitter_pattern_pairs_like_units_about_the_centre():
     pattern, chain_p, chain_n = ff_mixer.emitter_pattern(ff_mixer.Sizes())
-    assert pattern == "ABCFACCAGCEA"
+    assert pattern == "AFCBACCAECGA"
     positions = {letter: [index for index, item in enumerate(pattern) if item == letter] for letter in set(pattern)}
     centre = (len(pattern) - 1) / 2
     for group in ("A", "C", chain_p, chain_n):
         members = [index for letter in group for index in positions[letter]]
         assert sum(members) / len(members) == centre
     assert pattern.count("A") == pattern.count("C") == 4
+
+
+def test_p_chain_top_lies_nearer_the_axis_than_the_n_chain_top():
+    pattern, chain_p, chain_n = ff_mixer.emitter_pattern(ff_mixer.Sizes())
+    centre = (len(pattern) - 1) / 2
+    assert abs(pattern.index(chain_p[-1]) - centre) < abs(pattern.index(chain_n[-1]) - centre)
+
+
+def band_neighbours(order, nets, side):
+    names = [nets[letter][side] for letter in order]
+    return list(zip(names, names[1:]))
+
+
+@pytest.mark.parametrize("re_b_units", [2, 4])
+def test_no_band_of_quad_a_lies_beside_one_of_quad_b(re_b_units):
+    _, chain_p, chain_n = ff_mixer.emitter_pattern(ff_mixer.Sizes(re_b_units=re_b_units))
+    nets = ff_mixer.emitter_nets(chain_p, chain_n)
+    top, bottom = ff_mixer.band_order(chain_p, chain_n)
+    assert sorted(top) == sorted(bottom) == sorted(nets)
+    quad_a = {"EAP", "EAN", "XAP", "XAN"}
+    quad_b = {"EBP", "EBN", "XBP", "XBN"}
+    for order, side in ((top, 0), (bottom, 1)):
+        for first, second in band_neighbours(order, nets, side):
+            assert not ({first, second} & quad_a and {first, second} & quad_b), (first, second)
+    assert [nets[letter][0] for letter in top[:2]] == ["EAP", "EAN"]
 
 
 def test_emitter_chains_run_from_the_coupling_node_to_the_emitter():
@@ -190,12 +216,35 @@ def drawn_mirror(tmp_path, **arguments):
     return json.loads(out.read_text())
 
 
-def test_mirror_with_outputs_gives_one_bus_per_net(tmp_path):
+def test_mirror_with_outputs_gives_one_bus_per_net_over_its_own_units(tmp_path):
     record = drawn_mirror(tmp_path, nx=1, pattern="PSRTN", outputs={"P": "EAP", "N": "EAN", "S": "EBP", "T": "EBN"})
     nets = [item["net"] for item in record["ports"]]
     assert sorted(nets) == ["EAN", "EAP", "EBN", "EBP", "GND", "IREF"]
-    bottoms = [item["box"][1] for item in record["ports"] if item["net"].startswith("E")]
-    assert len(set(bottoms)) == 4
+    buses = [item["box"] for item in record["ports"] if item["net"].startswith("E")]
+    pitch = (max(box[2] for box in buses) - min(box[0] for box in buses)) / 4
+    for box in buses:
+        assert box[2] - box[0] < pitch
+    for first, second in itertools.combinations(buses, 2):
+        assert first[1] != second[1] or first[2] < second[0] or second[2] < first[0]
+
+
+def test_crossed_buses_swap_levels_at_the_centre(tmp_path):
+    record = drawn_mirror(tmp_path, nx=1, pattern="NPSRTNP", crossed=[["P", "N"]],
+                          outputs={"P": "EAP", "N": "EAN", "S": "EBP", "T": "EBN"})
+    pieces = {net: sorted((item["box"] for item in record["ports"] if item["net"] == net), key=lambda box: box[0])
+              for net in ("EAP", "EAN")}
+    (p_left, p_right), (n_left, n_right) = pieces["EAP"], pieces["EAN"]
+    assert p_left[1] < n_left[1] and p_right[1] > n_right[1]
+    assert (p_left[1], p_right[1]) == (n_right[1], n_left[1])
+    centre = (min(box[0] for box in pieces["EAP"] + pieces["EAN"]) + max(box[2] for box in pieces["EAP"] + pieces["EAN"])) / 2
+    assert p_left[0] - centre == pytest.approx(centre - n_right[2], abs=1e-3)
+    assert n_left[0] - centre == pytest.approx(centre - p_right[2], abs=1e-3)
+
+
+@pytest.mark.parametrize("pattern", ["PNRNP", "PPRNN", "PNRTN"])
+def test_crossed_letters_must_be_mirror_images_on_both_sides(tmp_path, pattern):
+    outputs = {letter: f"OUT{letter}" for letter in set(pattern) - {"R"}}
+    assert "error" in drawn_mirror(tmp_path, nx=1, pattern=pattern, outputs=outputs, crossed=[["P", "N"]])
 
 
 @pytest.mark.parametrize("pattern, outputs", [("PRN", {"P": "EAP"}), ("PN", {"P": "A", "N": "B"}),

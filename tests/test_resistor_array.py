@@ -1,5 +1,6 @@
 import re
 
+import klayout.db as db
 import pytest
 
 from bout import kit
@@ -54,3 +55,10 @@ def test_sizes_the_pcells_cannot_draw_are_refused():
         resistor_array(None, kind="nokit", w=2.0, l=1.0)
     with pytest.raises(ValueError, match="pattern"):
         resistor_array(None, kind="rsil", w=1.0, l=4.0, pattern="ab")
+
+
+@pytest.mark.parametrize("order, spans", [((["A", "B"], ["A"]), None), ((["A", "B"], ["B", "B"]), None),
+                                          (None, {"C": (0.0, 1.0)})])
+def test_band_order_and_spans_name_the_pattern_letters(order, spans):
+    with pytest.raises(ValueError):
+        resistor_array(db.Layout(), pattern="ABBA", order=order, top_spans=spans)

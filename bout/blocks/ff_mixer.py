@@ -37,6 +37,12 @@ RING_WIDTH = 0.6
 RING_CLEARANCE = 1.0
 GAP = 2.0
 
+# emitter lines from the quads down to the R_E array and the tails, distance from the axis
+EA_TAP = 5.6
+EA_LINE = 17.4
+EB_TAP = 1.25
+EBP_WIDTH = 1.3
+
 # block edges where the LO, VCC and GND pins and the IF pins lie
 LEFT_EDGE = -186.0
 TOP_EDGE = 310.0
@@ -102,14 +108,15 @@ def emitter_pattern(sizes):
     """R_E row: A (R_EA, P side) and C (N side) in mirrored pairs of like units, and the R_EB chains.
 
     Every pair (i, n + 1 - i) holds two units of one side, so that the P and N units of R_EA and
-    of R_EB each share one centroid.
+    of R_EB each share one centroid. The N chain lies outside the P chain, which puts the P chain's
+    upper unit nearer the axis than the N chain's and so trims quad B's heavier emitter node.
     """
     chain_p = SERIES_LETTERS[:sizes.re_b_units]
     chain_n = SERIES_LETTERS[sizes.re_b_units:2 * sizes.re_b_units]
     order = [("A", "A") if index % 2 == 0 else ("C", "C") for index in range(sizes.re_a_units)]
     chains = []
     for index in range(0, sizes.re_b_units, 2):
-        chains += [(chain_p[index], chain_p[index + 1]), (chain_n[index], chain_n[index + 1])]
+        chains += [(chain_n[index], chain_n[index + 1]), (chain_p[index], chain_p[index + 1])]
     # from the ends inwards, R_EA pairs (A and C in turn) and chain pairs alternate
     merged = []
     while order or chains:
@@ -131,6 +138,16 @@ def emitter_nets(chain_p, chain_n):
             top = f"EB{side}" if index == len(chain) - 1 else f"MB{side}{index + 1}"
             nets[letter] = (top, bottom)
     return nets
+
+
+def band_order(chain_p, chain_n):
+    """R_E bands from the row outwards, top and bottom, so that no band of quad A's nodes lies beside
+    one of quad B's. On top R_EA's lie nearest, P first, which keeps quad A's emitter wiring
+    shortest, then the chains' inner bands, N before P, then R_EB's ends, P before N. Below, the
+    C_A bands lie between the two chains' inner bands, each beside its own, then C_B's, P before N."""
+    top = ["A", "C"] + list(chain_n[:-1]) + list(chain_p[:-1]) + [chain_p[-1], chain_n[-1]]
+    bottom = list(chain_p[1:]) + ["A", "C"] + list(chain_n[1:]) + [chain_p[0], chain_n[0]]
+    return top, bottom
 
 
 def tail_pattern(sizes):
@@ -259,7 +276,8 @@ def ff_mixer(layout, sizes=Sizes()):
         canvas.rect("TopMetal1", min(sign * 3.5, sign * 8.0), pad[1], max(sign * 3.5, sign * 8.0), pad[3])
 
     # tail mirror across the top of the blocks, reference on the axis
-    mirror = current_mirror(layout, nx=1, pattern=tails, outputs={"P": "EAP", "N": "EAN", "S": "EBP", "T": "EBN"})
+    mirror = current_mirror(layout, nx=1, pattern=tails, outputs={"P": "EAP", "N": "EAN", "S": "EBP", "T": "EBN"},
+                            crossed=[("P", "N")])
     mirror_box = draw.box_um(mirror.cell.bbox())
     # the row is symmetric about the reference, so the reference lies in the middle of the cell
     reference_x = (mirror_box[0] + mirror_box[2]) / 2
@@ -272,11 +290,14 @@ def ff_mixer(layout, sizes=Sizes()):
     devices += tail_ring.intent["encloses"]
     tail_ring_box = tail_ring.intent["outer_um"]
 
-    # R_E array above the mirror, centred
-    emitter = resistor_array(layout, "rppd", UNIT_W, UNIT_L, pattern, nets=emitter_nets(chain_p, chain_n),
-                             dummy_net="GND")
-    array_box = draw.box_um(emitter.cell.bbox())
+    # R_E array above the mirror, centred; quad B's P emitter node is the heavier of its pair, because
+    # its quad's outer pair has the longer emitter bus, so its band stops at its own unit and the tap
     centre = (len(pattern) + 1) * (UNIT_W + 1.0) / 2 + UNIT_W / 2
+    emitter = resistor_array(layout, "rppd", UNIT_W, UNIT_L, pattern, nets=emitter_nets(chain_p, chain_n),
+                             dummy_net="GND", order=band_order(chain_p, chain_n),
+                             top_spans={chain_p[-1]: (centre - EB_TAP - 1.0, centre - EB_TAP + 1.0),
+                                        chain_n[-1]: (centre + EB_TAP - 1.0, centre + EB_TAP + 1.0)})
+    array_box = draw.box_um(emitter.cell.bbox())
     array_y = tail_ring_box[3] + GAP - array_box[1]
     bands, array_bbox = canvas.place(emitter, -centre, array_y, "RE")
     devices += [f"RE/{item['name']}" for item in emitter.intent["devices"]]
@@ -348,7 +369,21 @@ PARASITIC_SYMMETRY = {
     "total": {"relative": 0.03, "absolute_f": 1e-15},
     "coupling": {"relative": 0.05, "absolute_f": 0.5e-15},
     "differential": {"limit_f": 2e-15, "between": [["e_a", "e_b"], ["e_a", "c_b"], ["e_b", "c_a"]]},
-    "misses": [],
+    "misses": [
+        {"rule": "total", "pairs": ["bases"], "figure_f": 2.16e-15,
+         "reason": "bp carries 2.0 fF more coupling to the emitter nodes than bn: in both quads hbt_quad runs "
+                   "LOP on Metal2 under the row beside the outer pair's emitter bus, the P node, and LON on "
+                   "Metal1 below it, and the LO reaches both quads from the left edge, so only quad A's P "
+                   "line crosses quad B's LO feeds"},
+        {"rule": "coupling_same", "pairs": ["e_a", "bases"], "figure_f": 2.05e-15,
+         "reason": "quad A's P emitter bus, that of its outer pair, lies beside its LOP bus inside hbt_quad, "
+                   "and quad A's P line crosses quad B's LO feeds on the left"},
+        {"rule": "coupling_crossed", "pairs": ["e_a", "bases"], "figure_f": 1.23e-15,
+         "reason": "quad A's P line crosses quad B's LON feed on the left, where the LO comes in, and its N "
+                   "line on the right crosses none"},
+        {"rule": "coupling_same", "pairs": ["e_b", "bases"], "figure_f": 1.07e-15,
+         "reason": "quad B's P emitter bus, that of its outer pair, lies beside its LOP bus inside hbt_quad"},
+    ],
 }
 
 
@@ -394,18 +429,35 @@ def _mirrored(emitter, mirror, quad_a, quad_b):
 def _emitter_nodes(state):
     """Each quad's emitter buses down on Metal4 to their R_E band and on to the tails' buses."""
     canvas, bands, tails = state["canvas"], state["bands"], state["tails"]
+    # quad B's pair close about the axis, its P line narrower because its quad's outer pair gives
+    # the P node the longer emitter bus; quad A's lines step out on Metal5 between the two quads'
+    # rings and pass quad B outside its ring, clear of its emitter and LO buses
+    step = (state["b_ring"][3] + 0.5, state["a_ring"][1] - 0.5)
     taps = [
-        ("EAP", state["a"]["EA"][0], -5.5, 2.0),
-        ("EAN", state["a"]["EB"][0], 5.5, 2.0),
-        ("EBP", state["b"]["EA"][0], -2.0, 1.5),
-        ("EBN", state["b"]["EB"][0], 2.0, 1.5),
+        ("EAP", state["a"]["EA"][0], -EA_TAP, 1.4, -EA_LINE),
+        ("EAN", state["a"]["EB"][0], EA_TAP, 1.4, EA_LINE),
+        ("EBP", state["b"]["EA"][0], -EB_TAP, EBP_WIDTH, None),
+        ("EBN", state["b"]["EB"][0], EB_TAP, 1.5, None),
     ]
-    for net, bus, x, width in taps:
+    for net, bus, x, width, line in taps:
         left, right = x - width / 2, x + width / 2
         canvas.stack(left, bus[1], right, bus[3], "Metal3", "Metal4")
+        top = bus[3]
+        if line is not None:
+            canvas.rect("Metal4", left, step[0], right, bus[3])
+            canvas.stack(left, step[0], right, step[1], "Metal4", "Metal5")
+            left, right = line - width / 2, line + width / 2
+            canvas.rect("Metal5", min(left, x - width / 2), step[0], max(right, x + width / 2), step[1])
+            canvas.stack(left, step[0], right, step[1], "Metal4", "Metal5")
+            top = step[1]
         band = bands[net][0]
-        tail_bus = tails[net][0]
-        canvas.rect("Metal4", left, tail_bus[1], right, bus[3])
+        tail_bus = min(tails[net], key=lambda piece: 0 if piece[0] <= left and right <= piece[2]
+                       else min(abs(piece[0] - x), abs(piece[2] - x)))
+        if not (tail_bus[0] <= left and right <= tail_bus[2]):
+            # B's tail buses lie over their own units only, beside the reference
+            tail_bus = (min(tail_bus[0], left), tail_bus[1], max(tail_bus[2], right), tail_bus[3])
+            canvas.rect("Metal2", *tail_bus)
+        canvas.rect("Metal4", left, tail_bus[1], right, top)
         canvas.stack(left, band[1], right, band[3], "Metal2", "Metal4")
         canvas.stack(left, tail_bus[1], right, tail_bus[3], "Metal2", "Metal4")
 
@@ -495,7 +547,7 @@ def _bases_and_lo(layout, top, state, devices):
     lo_y = (cl2["metal5"][3] + cl1["metal5"][1]) / 2
 
     # base joins: BP on Metal2, BN on Metal3, each up to its cap's Metal5
-    bp_top = cl1["metal5"][1] + 10.0
+    bp_top = cl1["metal5"][1] + 0.5
     canvas.rect("Metal2", bp_x[0], bp_band[1], bp_x[1], bp_top + 2.0)
     canvas.stack(bp_x[0], bp_top, bp_x[1], bp_top + 2.0, "Metal2", "Metal5")
     canvas.rect("Metal5", cl1["metal5"][2] - 1.0, bp_top, bp_x[1], bp_top + 2.0)

@@ -11,6 +11,8 @@ WIRE = 0.8
 JOIN = 2.0
 GAP = 0.5
 BAR_GAP = 0.25
+# crossed buses lie further apart than the others, because they carry a differential pair
+CROSS_GAP = 2.0
 
 
 def centroid_pattern(ratio):
@@ -24,6 +26,53 @@ def centroid_pattern(ratio):
     return "O" * ratio + "RR" + "O" * ratio
 
 
+def _bus(layout, cell, bus, members):
+    draw.rect(layout, cell, "Metal2", bus)
+    for unit in members:
+        stub = db.Box(unit["C"].left, unit["C"].bottom, unit["C"].right, bus.top)
+        draw.rect(layout, cell, "Metal1", stub)
+        draw.via_array(layout, cell, "Via1", db.Box(stub.left, bus.bottom, stub.right, bus.top))
+
+
+def _crossed_buses(layout, cell, units, outputs, pair, centre, bottom):
+    """Two buses that swap levels at the centre: the first letter's left units on the lower level
+    and its right units on the upper, the second the other way round. The first crosses over on
+    Metal3 and the second jogs on Metal2, the only part of the two that is not mirrored."""
+    wire, gap = draw.dbu(WIRE), draw.dbu(GAP)
+    lower = (bottom, bottom + wire)
+    upper = (bottom + wire + draw.dbu(CROSS_GAP), bottom + 2 * wire + draw.dbu(CROSS_GAP))
+    jog = draw.dbu(1.0)
+    reach = jog + gap + 2 * wire
+    ports = []
+    first, second = pair
+    for letter, left_level, right_level in ((first, lower, upper), (second, upper, lower)):
+        members = [unit for unit in units if unit["group"] == letter]
+        left = [unit for unit in members if unit["C"].center().x < centre]
+        right = [unit for unit in members if unit["C"].center().x > centre]
+        if not left or not right:
+            raise ValueError(f"{letter} has no units on one side of the centre")
+        net = outputs[letter]
+        if letter == first:
+            left_bus = db.Box(left[0]["C"].left, left_level[0], centre - reach + wire, left_level[1])
+            right_bus = db.Box(centre + jog, right_level[0], right[-1]["C"].right, right_level[1])
+            bridge = db.Box(centre - reach, left_level[0], centre + jog + wire, left_level[1])
+            rise = db.Box(centre + jog, left_level[0], centre + jog + wire, right_level[1])
+            draw.rect(layout, cell, "Metal3", bridge)
+            draw.rect(layout, cell, "Metal3", rise)
+            draw.via_array(layout, cell, "Via2", db.Box(bridge.left, bridge.bottom, bridge.left + wire, bridge.top))
+            draw.via_array(layout, cell, "Via2", db.Box(rise.left, right_level[0], rise.right, right_level[1]))
+        else:
+            left_bus = db.Box(left[0]["C"].left, left_level[0], centre - jog, left_level[1])
+            right_bus = db.Box(centre - jog - wire, right_level[0], right[-1]["C"].right, right_level[1])
+            draw.rect(layout, cell, "Metal2", db.Box(centre - jog - wire, right_level[0], centre - jog,
+                                                     left_level[1]))
+        _bus(layout, cell, left_bus, left)
+        _bus(layout, cell, right_bus, right)
+        ports.append(port(net, "Metal2", left_bus))
+        ports.append(port(net, "Metal2", right_bus))
+    return ports
+
+
 def _fingers(layout, device):
     shapes = [shape.bbox() for shape in device.shapes(draw.layer_index(layout, "Metal1")).each()]
     pins = npn_pins(layout, device)
@@ -31,12 +80,15 @@ def _fingers(layout, device):
 
 
 def current_mirror(layout, ratio=1, nx=2, spacing=0.0, degeneration=None, pattern=None, outputs=None,
-                   reference="IREF"):
+                   reference="IREF", crossed=()):
     """Reference diode-connected; degeneration is (kind, w, l) of one resistor unit per device, or None.
 
     With pattern, the row is given unit by unit: R for the reference and a letter per output unit,
-    outputs mapping each such letter to its net, one collector bus per net. A pattern of R alone is
-    a diode (the base bus carries the reference net, with no output bus).
+    outputs mapping each such letter to its net, one collector bus per net over its own units. A
+    pattern of R alone is a diode (the base bus carries the reference net, with no output bus).
+
+    crossed lists pairs of letters that are each other's mirror image about the row's centre; each
+    pair's two buses swap levels at the centre, so that their wiring is mirrored as well.
     """
     if pattern is None:
         pattern = centroid_pattern(ratio)
@@ -54,6 +106,15 @@ def current_mirror(layout, ratio=1, nx=2, spacing=0.0, degeneration=None, patter
         name = f"current_mirror_{pattern}"
     if nx < 1:
         raise ValueError("nx must be at least 1")
+    half = len(pattern) // 2
+    for first, second in crossed:
+        mirrored = pattern.translate(str.maketrans(first + second, second + first))[::-1]
+        if first not in outputs or second not in outputs or \
+                any(pattern[index] in (first, second) and mirrored[index] != pattern[index]
+                    for index in range(len(pattern))):
+            raise ValueError(f"{first} and {second} are not mirror images in {pattern}")
+        if first not in pattern[:half] or first not in pattern[len(pattern) - half:]:
+            raise ValueError(f"{first} and {second} need units on both sides of the centre of {pattern}")
     name += f"_nx{nx}"
     suffix = f"_{degeneration[0]}_w{draw.dbu(degeneration[1])}_l{draw.dbu(degeneration[2])}" if degeneration else ""
     name += suffix
@@ -94,19 +155,31 @@ def current_mirror(layout, ratio=1, nx=2, spacing=0.0, degeneration=None, patter
         draw.rect(layout, mirror, "Metal1", db.Box(unit["B"].left, base_bus.bottom, unit["B"].right, unit["B"].top))
     ports.append(port(reference, "Metal1", base_bus))
 
-    # output collectors: Metal1 stubs up to one Metal2 bus per output net over the row
-    nets = list(dict.fromkeys(outputs.values()))
-    for level, net in enumerate(nets):
+    # output collectors: Metal1 stubs up to Metal2 buses over the row, crossed pairs first
+    centre = (units[0]["C"].center().x + units[-1]["C"].center().x) // 2
+    level = 0
+    for first, second in crossed:
+        ports += _crossed_buses(layout, mirror, units, outputs, (first, second), centre,
+                                frame.top + gap + level * (wire + gap) + draw.dbu(CROSS_GAP - GAP) * (level // 2))
+        level += 2
+    extra = draw.dbu(CROSS_GAP - GAP) * len(crossed)
+    paired = {letter for pair in crossed for letter in pair}
+    nets = list(dict.fromkeys(net for letter, net in outputs.items() if letter not in paired))
+    # a bus takes the lowest free level, so short buses that do not overlap share one
+    taken = {}
+    for net in nets:
         members = [unit for unit in units if outputs.get(unit["group"]) == net]
         if not members:
             continue
-        out_bottom = frame.top + gap + level * (wire + gap)
-        out_bus = db.Box(units[0]["C"].left, out_bottom, units[-1]["C"].right, out_bottom + wire)
-        draw.rect(layout, mirror, "Metal2", out_bus)
-        for unit in members:
-            stub = db.Box(unit["C"].left, unit["C"].bottom, unit["C"].right, out_bus.top)
-            draw.rect(layout, mirror, "Metal1", stub)
-            draw.via_array(layout, mirror, "Via1", db.Box(stub.left, out_bus.bottom, stub.right, out_bus.top))
+        span = (members[0]["C"].left, members[-1]["C"].right)
+        free = level
+        while any(span[0] < right + draw.dbu(1.0) and left < span[1] + draw.dbu(1.0)
+                  for left, right in taken.get(free, [])):
+            free += 1
+        taken.setdefault(free, []).append(span)
+        out_bottom = frame.top + gap + free * (wire + gap) + extra
+        out_bus = db.Box(span[0], out_bottom, span[1], out_bottom + wire)
+        _bus(layout, mirror, out_bus, members)
         ports.append(port(net, "Metal2", out_bus))
 
     intent = {

@@ -31,8 +31,13 @@ def terminals(layout, unit):
 
 
 def resistor_array(layout, kind="rppd", w=2.0, l=1.0, pattern="ABBA", spacing=1.0,
-                   nets=None, dummy_net="DUMMY"):
-    """Units of each letter are joined in parallel; nets maps a letter to its (top, bottom) nets."""
+                   nets=None, dummy_net="DUMMY", order=None, top_spans=None):
+    """Units of each letter are joined in parallel; nets maps a letter to its (top, bottom) nets.
+
+    order gives the letters' bands from the row outwards, one list for the top bands and one for the
+    bottom bands (alphabetical if None). top_spans maps a letter to the (left, right) um, in the
+    array's own coordinates, that its top band must reach beyond its own units; such a band does not
+    run the whole row."""
     _check_size(kind, w, l)
     if not pattern or not pattern.isalpha() or not pattern.isupper():
         raise ValueError("pattern is a string of capital letters, one per unit")
@@ -42,6 +47,11 @@ def resistor_array(layout, kind="rppd", w=2.0, l=1.0, pattern="ABBA", spacing=1.
     nets = nets or {group: (f"{group}1", f"{group}2") for group in groups}
     if set(nets) != set(groups):
         raise ValueError("nets must name every letter of the pattern")
+    top_order, bottom_order = order or (groups, groups)
+    if sorted(top_order) != groups or sorted(bottom_order) != groups:
+        raise ValueError("each order must hold every letter of the pattern once")
+    if set(top_spans or {}) - set(groups):
+        raise ValueError("top_spans names a letter that is not in the pattern")
 
     name = f"resistor_array_{kind}_w{draw.dbu(w)}_l{draw.dbu(l)}_{pattern}"
     array = layout.create_cell(name)
@@ -61,7 +71,6 @@ def resistor_array(layout, kind="rppd", w=2.0, l=1.0, pattern="ABBA", spacing=1.
 
     # bands on Metal2, one per group on each side, the dummy band outermost; each unit end rises on
     # a Metal1 lane as wide as its pitch allows to its own band, so that one via level carries it
-    order = groups + ["dummy"]
     band, gap = draw.dbu(BAND_WIDTH), draw.dbu(BAND_GAP)
     lane = (pitch - draw.dbu(LANE_SPACE)) // 10 * 10
     frame = unit.bbox()
@@ -72,13 +81,20 @@ def resistor_array(layout, kind="rppd", w=2.0, l=1.0, pattern="ABBA", spacing=1.
     # every band runs the whole row, so a strap from above can land anywhere
     row_left = units[0]["top"].center().x - lane // 2
     row_right = units[-1]["top"].center().x + lane // 2
-    for level, group in enumerate(order):
+    for group in groups + ["dummy"]:
         members = [item for item in units if item["group"] == group]
         right = row_right + (gap + band if group == "dummy" else 0)
-        top_band = db.Box(row_left, first_top + level * (band + gap), right,
-                          first_top + level * (band + gap) + band)
-        bottom_band = db.Box(row_left, first_bottom - level * (band + gap) - band, right,
-                             first_bottom - level * (band + gap))
+        top_level = list(top_order).index(group) if group != "dummy" else len(groups)
+        bottom_level = list(bottom_order).index(group) if group != "dummy" else len(groups)
+        top_left, top_right = row_left, right
+        if group in (top_spans or {}):
+            lanes = [item["top"].center().x for item in members]
+            top_left = min([draw.dbu(top_spans[group][0])] + [x - lane // 2 for x in lanes])
+            top_right = max([draw.dbu(top_spans[group][1])] + [x + lane // 2 for x in lanes])
+        top_band = db.Box(top_left, first_top + top_level * (band + gap), top_right,
+                          first_top + top_level * (band + gap) + band)
+        bottom_band = db.Box(row_left, first_bottom - bottom_level * (band + gap) - band, right,
+                             first_bottom - bottom_level * (band + gap))
         bands[group] = (top_band, bottom_band)
         for shape in (top_band, bottom_band):
             draw.rect(layout, array, "Metal2", shape)
