@@ -17,7 +17,7 @@ SOURCES := $(wildcard bout/*.py bout/*/*.py)
 # bash's time counts the CPU of every process that signoff waits for
 export TIMEFORMAT := signoff CPU time: %U s user, %S s system, %R s wall
 
-.PHONY: all layouts extract signoff signoff-primitives signoff-mixer test test-jobs test-chain pytest check-centroid check-rings check-paths clean study-quad-im3 study-quad-polarity picture tone-one-level
+.PHONY: all layouts extract signoff signoff-primitives signoff-mixer test test-jobs test-chain pytest check-centroid check-rings check-paths check-symmetry clean study-quad-im3 study-quad-polarity picture tone-one-level
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -57,6 +57,14 @@ PATH_CELLS := ts_hbt_quad_nx1 ts_hbt_quad_nx4 ts_degenerated_pair_re100 ts_degen
 check-paths: $(PATH_CELLS:%=build/extract/%.spice)
 	$(PYTHON) -m bout.checks.paths $(PATH_CELLS:%=build/gds/%.gds)
 
+# signoff's extraction of the mixer, matched against the built schematic; it logs under
+# build/signoff/mixer.extract.ff_mixer, not in the folder of signoff run
+build/extracted/ff_mixer.spice: build/gds/ff_mixer.gds build/netlists/ff_mixer.spice
+	$(SIGNOFF) extract signoff/mixer.toml ff_mixer
+
+check-symmetry: build/extracted/ff_mixer.spice
+	$(PYTHON) -m bout.checks.symmetry $< build/gds/ff_mixer.json
+
 signoff: signoff-primitives signoff-mixer
 
 signoff-primitives: layouts extract built-netlists benches/.spiceinit
@@ -77,7 +85,7 @@ test:
 
 test-jobs: signoff-mixer test-chain
 
-test-chain: pytest check-centroid check-rings check-paths check-rules
+test-chain: pytest check-centroid check-rings check-paths check-rules check-symmetry
 	$(MAKE) signoff-primitives
 
 clean:

@@ -1,10 +1,13 @@
 import subprocess
 import sys
 
+import klayout.db as db
 import pytest
 
-from bout.checks import CheckError, rings
-from conftest import ROOT, load_cases
+from bout import draw, kit
+from bout.checks import CheckError, named_devices, read_layout, read_record, rings
+from bout.primitives import DEVICE_PROPERTY
+from conftest import ROOT, draw_structure, load_cases
 
 DRAWN = [
     ("quad_layouts", "ts_hbt_quad_nx1"), ("quad_layouts", "ts_hbt_quad_nx4"),
@@ -75,6 +78,23 @@ def test_ring_on_another_net_does_not_count(cases):
     assert len(assert_findings(cases, "ring_wrong_net")) == 1
 
 
+def test_devices_in_their_own_rings_pass(cases):
+    assert assert_findings(cases, "rings_own_devices") == []
+
+
+def test_devices_swapped_between_closed_rings_are_reported(cases):
+    assert len(assert_findings(cases, "rings_devices_swapped")) == 2
+
+
+def test_transistor_the_intent_does_not_name_passes_inside_a_ring(cases):
+    assert assert_findings(cases, "npn_inside_ring_unlisted") == []
+
+
+@pytest.mark.parametrize("name", ["npn_cell_outside", "emitter_cell_outside", "emitter_loose"])
+def test_transistor_the_intent_does_not_name_is_reported_outside_every_ring(cases, name):
+    assert len(assert_findings(cases, name)) == 1
+
+
 def test_unlabelled_tie_net_fails(cases):
     out, _, _ = cases
     with pytest.raises(CheckError, match="no label names net GND"):
@@ -127,7 +147,8 @@ def test_route_that_does_not_fit_the_intent_fails(cases, name, match):
 
 @pytest.mark.parametrize("name", ["no_layout", "empty_file", "no_cell", "garbled_layout", "no_intent", "garbled_intent",
                                   "null_intent", "unknown_device", "nothing_to_check", "no_tie_net",
-                                  "ring_inside_out", "diagonal_segment"])
+                                  "ring_inside_out", "unknown_ring_device", "encloses_not_a_list",
+                                  "diagonal_segment"])
 def test_unusable_input_fails(cases, name):
     out, _, broken = cases
     with pytest.raises(CheckError, match=broken[name]):
@@ -159,3 +180,102 @@ def test_command_line_status(cases, name, status):
 def test_drawn_structure_passes(request, fixture, name):
     folder = request.getfixturevalue(fixture)
     assert rings.findings(folder / f"{name}.gds") == []
+
+
+# probes on the mixer as drawn at test time
+
+@pytest.fixture(scope="module")
+def mixer(tmp_path_factory):
+    out = tmp_path_factory.mktemp("mixer")
+    draw_structure("ff_mixer.py", out)
+    return out / "ff_mixer.gds"
+
+
+def ring_of(gds, device):
+    """Inner box, outer box and clearance (dbu) of the intent's ring that names device."""
+    ring = next(item for item in read_record(gds)["intent"]["rings"] if device in item.get("encloses", []))
+    return draw.box(*ring["inner_um"]), draw.box(*ring["outer_um"]), draw.dbu(ring["sizes"]["clearance"])
+
+
+def placement(layout, top, device):
+    return next((cell, transform) for name, cell, transform in named_devices(layout, top) if name == device)
+
+
+def write_copy(layout, source, target):
+    layout.write(str(target))
+    target.with_suffix(".json").write_text(source.with_suffix(".json").read_text())
+    return target
+
+
+def shift_into(box, room, dy_um):
+    """Shift (dbu) that puts box inside room: dy_um along y if that does, else just enough in x and y."""
+    if box.moved(0, draw.dbu(dy_um)).inside(room):
+        return 0, draw.dbu(dy_um)
+    dx = max(room.left - box.left, 0) + min(room.right - box.right, 0)
+    dy = max(room.bottom - box.bottom, 0) + min(room.top - box.top, 0)
+    assert box.moved(dx, dy).inside(room), "the device does not fit in the other ring"
+    return dx, dy
+
+
+def moved_into(source, target, device, other, dy_um):
+    """A copy with device shifted into the ring that names other, at least that ring's clearance inside it.
+
+    A device placed against the inner edge merges its pSD with the ring's and is reported for that alone,
+    so the probe keeps it clear and leaves only the wrong ring to be found.
+    """
+    layout, top = read_layout(source)
+    cell, transform = placement(layout, top, device)
+    inner, _, clearance = ring_of(source, other)
+    dx, dy = shift_into(cell.bbox().transformed(transform), inner.enlarged(-clearance, -clearance), dy_um)
+    iterator = top.begin_instances_rec()
+    while not (iterator.at_end() or (iterator.inst_cell().cell_index() == cell.cell_index()
+                                     and iterator.trans() * iterator.inst_trans() == transform)):
+        iterator.next()
+    assert not iterator.at_end(), f"no instance {device}"
+    instance, group = iterator.current_inst_element().inst(), iterator.trans()
+    del iterator
+
+    # the shift is along the top cell's axes, the instance sits in its group's frame
+    instance.transform(group.inverted() * db.ICplxTrans(dx, dy) * group)
+    return write_copy(layout, source, target)
+
+
+def copied_below(source, target, device, gap_um, name=None):
+    """A copy with a second instance of device's cell gap_um below the device's ring, named or not."""
+    layout, top = read_layout(source)
+    cell, transform = placement(layout, top, device)
+    box = cell.bbox().transformed(transform)
+    dy = ring_of(source, device)[1].bottom - draw.dbu(gap_um) - box.top
+    outers = [draw.box(*ring["outer_um"]) for ring in read_record(source)["intent"]["rings"]]
+    assert not any(box.moved(0, dy).overlaps(outer) for outer in outers), "the copy lands on a ring"
+    placed = db.CellInstArray(cell.cell_index(), db.ICplxTrans(0, dy) * transform)
+    if name is None:
+        top.insert(placed)
+    else:
+        top.insert(placed, layout.properties_id({DEVICE_PROPERTY: name}))
+    return write_copy(layout, source, target)
+
+
+def test_mixer_as_drawn_passes(mixer):
+    assert rings.findings(mixer) == []
+
+
+def test_device_moved_within_its_own_ring_passes(mixer, tmp_path):
+    moved = moved_into(mixer, tmp_path / "moved.gds", "QB/Q1", "QB/Q1", kit.GRID_UM)
+    assert rings.findings(moved) == []
+
+
+@pytest.mark.parametrize("device, other, dy_um", [("QB/Q1", "QA/Q1", 4.0), ("QA/Q3", "QB/Q1", -5.0)])
+def test_device_moved_into_another_ring_is_reported(mixer, tmp_path, device, other, dy_um):
+    moved = moved_into(mixer, tmp_path / "moved.gds", device, other, dy_um)
+    lines = rings.findings(moved)
+    assert len(lines) == 1 and f"{device} is not enclosed" in lines[0], "\n".join(lines)
+    assert "of the ring that names it" in lines[0]
+
+
+@pytest.mark.parametrize("name", [None, "QN14"])
+def test_tail_unit_copied_below_the_tail_ring_is_reported(mixer, tmp_path, name):
+    copied = copied_below(mixer, tmp_path / "copied.gds", "T/QN8", 2.2, name)
+    lines = rings.findings(copied)
+    label = name or "unnamed npn13G2"
+    assert len(lines) == 1 and f"{label} is not enclosed" in lines[0], "\n".join(lines)

@@ -1,6 +1,7 @@
 """Guard-ring and shield check: rings closed around their devices, shielded nets covered on every side."""
 
 import argparse
+import re
 import sys
 
 import klayout.db as db
@@ -12,6 +13,7 @@ METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMet
 VIAS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
 LABEL_PURPOSES = ("pin", "text")
 SIDES = ("left", "right")
+NPN = re.compile(r"npn13G2(\$\d+)?")
 
 # the rings of bout/primitives/guard_ring.py leave up to 0.6 um without a contact where the side rows
 # stop short of the corners; 0.8 um passes them and still catches two missing contacts in a row,
@@ -71,6 +73,31 @@ def _drawn(layout, top, name):
 def device_boxes(layout, top):
     """Bounding box in the top cell of every instance named by the device property."""
     return {name: cell.bbox().transformed(transform) for name, cell, transform in named_devices(layout, top)}
+
+
+def transistors(layout, top):
+    """(cell, box in the top cell) of every npn13G2, known by its PCell cell or by its emitter window.
+
+    An emitter window drawn outside such a cell is a device of its own, with no cell.
+    """
+    emitter = layout.find_layer(*kit.layer("EmWind.drawing"))
+    cells = {cell.cell_index() for cell in layout.each_cell()
+             if cell.cell_index() != top.cell_index() and cell.child_cells() == 0
+             and (NPN.fullmatch(cell.basic_name()) or (emitter is not None and not cell.shapes(emitter).is_empty()))}
+    found = []
+    iterator = top.begin_instances_rec()
+    while not iterator.at_end():
+        cell = iterator.inst_cell()
+        if cell.cell_index() in cells:
+            found.append((cell, cell.bbox().transformed(iterator.trans() * iterator.inst_trans())))
+        iterator.next()
+    if emitter is not None:
+        shapes = top.begin_shapes_rec(emitter)
+        while not shapes.at_end():
+            if shapes.cell_index() not in cells:
+                found.append((None, shapes.shape().bbox().transformed(shapes.trans())))
+            shapes.next()
+    return found
 
 
 # intent
@@ -143,25 +170,48 @@ def _segments(entry, what):
 
 # rings
 
-def enclosure_findings(cell, nets, tie_net, guarded, boxes, pimplant, dbu):
-    """Devices that no ring of tie_net encloses on each of Activ, pSD and Metal1."""
-    tie_active = nets.region(tie_net, "Activ")
-    layers = {
-        "Activ": tie_active,
-        "pSD": pimplant.overlapping(tie_active),
-        "Metal1": nets.region(tie_net, "Metal1"),
-    }
-    holes = {name: _holes(region) for name, region in layers.items()}
-    lines = []
-    for device in guarded:
-        box = boxes[device]
-        open_on = [name for name in layers if not any(_encloses(box, polygon, hole, name != "Activ")
-                                                      for polygon, hole in holes[name])]
-        if open_on:
-            lines.append(f"{cell}: {device} is not enclosed by a closed ring on {tie_net} "
-                         f"(open on {', '.join(open_on)}) {_at(*_centre(box), dbu)}, device box "
-                         f"{_box_text(box, dbu)}")
-    return lines
+class Ties:
+    """Holes of the closed rings of each net on Activ, on the pSD over that Activ and on Metal1."""
+
+    def __init__(self, nets, pimplant):
+        self.nets = nets
+        self.pimplant = pimplant
+        self.cache = {}
+
+    def holes(self, net, ring=None):
+        """With ring, only the holes of that ring of the intent: inside it, of a polygon that covers its band."""
+        key = (net, None) if ring is None else (net, ring["outer"], ring["inner"])
+        if key not in self.cache:
+            if ring is None:
+                active = self.nets.region(net, "Activ")
+                layers = {"Activ": active, "pSD": self.pimplant.overlapping(active),
+                          "Metal1": self.nets.region(net, "Metal1")}
+                self.cache[key] = {name: _holes(region) for name, region in layers.items()}
+            else:
+                band = db.Region(ring["outer"]) - db.Region(ring["inner"])
+                self.cache[key] = {name: [(polygon, hole) for polygon, hole in holes
+                                          if hole.bbox().inside(ring["outer"])
+                                          and (band - db.Region(polygon)).is_empty()]
+                                   for name, holes in self.holes(net).items()}
+        return self.cache[key]
+
+    def open_on(self, box, net, ring=None):
+        """Layers on which no hole holds box."""
+        return [name for name, holes in self.holes(net, ring).items()
+                if not any(_encloses(box, polygon, hole, name != "Activ") for polygon, hole in holes)]
+
+
+def enclosure_findings(cell, ties, device, box, nets, dbu, ring=None):
+    """A line for a device that no closed ring of nets holds on Activ, pSD and Metal1; with ring, only that one."""
+    where = f"{_at(*_centre(box), dbu)}, device box {_box_text(box, dbu)}"
+    if not nets:
+        return [f"{cell}: {device} is not enclosed by a closed ring: the intent names no ring {where}"]
+    open_on = min((ties.open_on(box, net, ring) for net in nets), key=len)
+    if not open_on:
+        return []
+    own = f" of the ring that names it, inner box {_box_text(ring['inner'], dbu)}" if ring else ""
+    return [f"{cell}: {device} is not enclosed by a closed ring on {' or '.join(nets)} "
+            f"(open on {', '.join(open_on)}{own}) {where}"]
 
 
 def _holes(region):
@@ -351,7 +401,12 @@ def findings(gds):
         if not (outer.left < inner.left and outer.bottom < inner.bottom
                 and inner.right < outer.right and inner.top < outer.top):
             raise CheckError(f"{what}: inner_um does not lie inside outer_um")
-        rings.append({"net": ring["net"], "inner": inner, "outer": outer})
+        if not isinstance(ring["net"], str):
+            raise CheckError(f"{what} net is not a name: {ring['net']!r}")
+        encloses = _list(ring, "encloses")
+        if any(not isinstance(name, str) for name in encloses):
+            raise CheckError(f"{what} encloses must list device names")
+        rings.append({"net": ring["net"], "inner": inner, "outer": outer, "encloses": encloses})
     shields = []
     for number, entry in enumerate(_list(intent, "shields")):
         what = f"shield {number}"
@@ -366,17 +421,41 @@ def findings(gds):
         raise CheckError("the intent lists guard_ring devices but names no tie_net")
 
     boxes = device_boxes(layout, top)
-    missing = [name for name in guarded if name not in boxes]
+    owners = {}
+    for ring in rings:
+        for name in ring["encloses"]:
+            owners.setdefault(name, []).append(ring)
+    missing = [name for name in dict.fromkeys(guarded + list(owners)) if name not in boxes]
     if missing:
         raise CheckError(f"devices of the intent not in the layout: {', '.join(missing)}")
+
+    # npn13G2 that the intent does not name, found from the layout
+    names = {(cell.cell_index(), cell.bbox().transformed(transform)): name
+             for name, cell, transform in named_devices(layout, top)}
+    unlisted = []
+    for cell, box in transistors(layout, top):
+        name = names.get((cell.cell_index(), box)) if cell else None
+        if name is None:
+            unlisted.append((f"unnamed {cell.name}" if cell else "EmWind outside an npn13G2 cell", box))
+        elif name not in owners and name not in guarded:
+            unlisted.append((name, box))
 
     # flattened once the device boxes are known, so that one circuit holds every net and its labels
     top.flatten(-1, True)
     nets = Nets(layout, top)
     drawn = {name: _drawn(layout, top, name) for name in ("Activ", "pSD", "Cont", "Metal1")}
+    ties = Ties(nets, drawn["pSD"])
+    tie_net = intent.get("tie_net")
     lines = []
-    if guarded:
-        lines += enclosure_findings(top.name, nets, intent["tie_net"], guarded, boxes, drawn["pSD"], dbu)
+    for ring in rings:
+        for name in ring["encloses"]:
+            lines += enclosure_findings(top.name, ties, name, boxes[name], [ring["net"]], dbu, ring)
+    for name in guarded:
+        if not any(ring["net"] == tie_net for ring in owners.get(name, [])):
+            lines += enclosure_findings(top.name, ties, name, boxes[name], [tie_net], dbu)
+    ring_nets = list(dict.fromkeys([ring["net"] for ring in rings] + ([tie_net] if isinstance(tie_net, str) else [])))
+    for name, box in unlisted:
+        lines += enclosure_findings(top.name, ties, name, box, ring_nets, dbu)
     for ring in rings:
         lines += ring_findings(top.name, ring, drawn, dbu)
     for entry in shields:

@@ -124,6 +124,45 @@ def open_line(name, layers, box=DEVICE):
            f"{at((box.left + box.right) / 2, (box.bottom + box.top) / 2)}"
 
 
+def box_text(box):
+    return "(" + ", ".join(f"{value * kit.DBU_UM:.4f}" for value in (box.left, box.bottom, box.right, box.top)) + ") um"
+
+
+def own_line(name, inner, box):
+    return f"{name} is not enclosed by a closed ring on GND (open on Activ, pSD, Metal1 of the ring that " \
+           f"names it, inner box {box_text(inner)}) {at((box.left + box.right) / 2, (box.bottom + box.top) / 2)}"
+
+
+# a second ring of the same size to the right of the first
+SHIFT = OUTER.width() + 2000
+
+
+def two_ring_case(name, first=DEVICE, second=DEVICE.moved(SHIFT, 0)):
+    """Rings around DEVICE and around DEVICE shifted, naming D1 and D2 in that order; D1 at first, D2 at second."""
+    case = Case(name)
+    device(case, "D1", first)
+    device(case, "D2", second)
+    ring = guard_ring(case.layout, DEVICE, width=WIDTH, clearance=CLEARANCE, net="GND")
+    case.intent = {"guard_ring": ["D1", "D2"], "tie_net": "GND", "rings": [], "shields": []}
+    for shift, names in ((0, ["D1"]), (SHIFT, ["D2"])):
+        case.top.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans(shift, 0)))
+        case.label("Metal1", "GND", OUTER.center().x + shift, OUTER.bottom + 300)
+        case.intent["rings"].append({"net": "GND", "inner_um": list(draw.box_um(INNER.moved(shift, 0))),
+                                     "outer_um": list(draw.box_um(OUTER.moved(shift, 0))), "encloses": names})
+    return case
+
+
+def transistor(case, box, name=None, emitter=False):
+    """A stand-in for an npn13G2: a cell of that name, or with emitter an unnamed cell that draws EmWind."""
+    cell = case.layout.create_cell("hbt" if emitter else "npn13G2")
+    local = box.moved(-box.left, -box.bottom)
+    cell.shapes(case.index("EmWind" if emitter else "TRANS")).insert(local)
+    if name:
+        named_instance(case.layout, case.top, cell, box.left, box.bottom, name)
+    else:
+        case.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(box.left, box.bottom)))
+
+
 def bottom_row(case):
     """Contacts of the bottom side between the corner squares, left to right."""
     return sorted((box for box in contacts(case) if box.top <= INNER.bottom
@@ -208,6 +247,31 @@ def ring_cases():
 
     # no label of the tie net anywhere
     cases.append(ring_case("ring_tie_unlabelled", label=None))
+
+    # each device in a closed ring, but in the other one
+    cases.append(two_ring_case("rings_own_devices"))
+    second = DEVICE.moved(SHIFT, 0)
+    case = two_ring_case("rings_devices_swapped", first=second, second=DEVICE)
+    case.expected = [own_line("D1", INNER, second), own_line("D2", INNER.moved(SHIFT, 0), DEVICE)]
+    cases.append(case)
+
+    # transistors the intent does not name: inside the ring, and outside it by cell, by emitter and loose
+    outside = DEVICE.moved(OUTER.right + 2000, 0)
+    case = ring_case("npn_inside_ring_unlisted")
+    transistor(case, DEVICE)
+    cases.append(case)
+    case = ring_case("npn_cell_outside")
+    transistor(case, outside)
+    case.expected = [open_line("unnamed npn13G2", "Activ, pSD, Metal1", outside)]
+    cases.append(case)
+    case = ring_case("emitter_cell_outside")
+    transistor(case, outside, name="Q7", emitter=True)
+    case.expected = [open_line("Q7", "Activ, pSD, Metal1", outside)]
+    cases.append(case)
+    case = ring_case("emitter_loose")
+    case.top.shapes(case.index("EmWind")).insert(outside)
+    case.expected = [open_line("EmWind outside an npn13G2 cell", "Activ, pSD, Metal1", outside)]
+    cases.append(case)
     return cases
 
 
@@ -381,7 +445,11 @@ def write_broken(out):
             ("no_tie_net", json.dumps({**record, "intent": {**record["intent"], "tie_net": None}}), "no tie_net"),
             ("ring_inside_out", json.dumps({**record, "intent": {**record["intent"], "rings": [
                 {**record["intent"]["rings"][0], "inner_um": record["intent"]["rings"][0]["outer_um"]}]}}),
-             "does not lie inside")):
+             "does not lie inside"),
+            ("unknown_ring_device", json.dumps({**record, "intent": {**record["intent"], "rings": [
+                {**record["intent"]["rings"][0], "encloses": ["D1", "Q9"]}]}}), "not in the layout: Q9"),
+            ("encloses_not_a_list", json.dumps({**record, "intent": {**record["intent"], "rings": [
+                {**record["intent"]["rings"][0], "encloses": "D1"}]}}), "encloses of the intent is not a list")):
         (out / f"{name}.gds").write_bytes(good.read_bytes())
         if text is not None:
             (out / f"{name}.json").write_text(text)

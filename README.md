@@ -200,8 +200,10 @@ axis of every R_E and tail unit, each quad's outer and inner pairs, and the C_A,
 
 `make check-rings` (`bout.checks.rings`) runs on every layout. It traces the nets from their
 labels with KLayout's connectivity (Activ, Cont, Metal1 to TopMetal2 and their vias) and reports
-each device of the intent's `guard_ring` list that no closed ring on the tie net encloses, each
-ring of the intent whose band Activ, pSD or Metal1 leaves open or whose contacts lie more than
+each device that a ring's `encloses` list names and that ring does not enclose, each other device
+of the intent's `guard_ring` list that no closed ring on the tie net encloses, each npn13G2 of the
+layout (found by its PCell cell or its emitter window, named or not) that lies in no closed ring,
+each ring of the intent whose band Activ, pSD or Metal1 leaves open or whose contacts lie more than
 0.8 um apart, and each shielded net that lacks its side shield or its plane above or below over
 any stretch. A device must lie in the hole of the ring's Activ, and pSD and Metal1 must close
 round it, where Metal1 may reach into the device box from the ring to tie a terminal. On the
@@ -222,6 +224,18 @@ degenerated pairs and both plain wires.
 | `ts_hbt_quad_nx4` | EA to Q1.E and Q2.E, EB to Q3.E and Q4.E | 1.255, 1.237 | all wiring |
 
 `make check-rules` runs the own LU.b and wide-line spacing decks on every layout (`rules/README.md`).
+
+`make check-symmetry` (`bout.checks.symmetry`) reads signoff's extraction of the mixer
+(`build/extracted/ff_mixer.spice`, from `signoff extract signoff/mixer.toml ff_mixer`) and the pairs
+and limits of the intent's `parasitic_symmetry`. For every differential pair (RF, both C sheets, both
+quads' emitter nodes, the switch bases, LO and IF) the P and N totals of wiring capacitance must
+agree within 3 % or 1 fF, whichever is larger; between any two pairs the same-sense couplings must
+agree with each other, and the crossed ones with each other, within 5 % or 0.5 fF; and
+C_PP + C_NN - C_PN - C_NP must stay within 2 fF between the two quads' emitter pairs and from each
+quad's emitter pair to the other quad's C sheets. A finding that the intent lists as a miss, with its
+figure and reason, is printed and does not fail while it stays at or under that figure; a listed miss
+that no longer occurs fails, so the list stays true. The mixer's four listed misses are in
+`doc/ff_mixer.rst`.
 
 ## Extraction
 
@@ -293,6 +307,7 @@ report says that it is generated and by what.
 | `studies/line_coupling_fd.py` | `doc/studies/line_coupling_fd.rst` | how far Metal3 lines over the substrate couple, by a 2-D finite-difference solve against the method of images and the sidewall plate |
 | `studies/tone_long_form.py` | `doc/studies/tone_long_form.rst` | do the tone bench's step and reltol hold against half the step and a tenth of the reltol on the extracted netlist, at tt, fast_cold and one mismatch sample |
 | `studies/tone_window.py` | `doc/studies/tone_window.rst` | how soon the tone bench's window can open, with and without the chokes' decay taken out, and what its floor sees of the solver's error and of a run that has not settled |
+| `studies/wiring_share.py` | `doc/studies/wiring_share.rst` | how much of the cancellation the layout's wiring capacitance takes, group by group, with each quad alone, on signoff's extraction of each layout it was run on and on the schematic |
 | `studies/tone_profile.py` | `doc/studies/tone_profile.rst` | where the CPU time of one tone level goes on the extracted netlist |
 | `studies/cpu_count.py` | printed | the CPU time of a signoff run's ngspice runs by kind, for `doc/ff_mixer.rst` |
 | `studies/quad_polarity.py` | `doc/studies/quad_polarity.rst` | which polarity and sizes of quad B cancel quad A's IM3 in the two-quad mixer, over the corners, with the voltage budget, faults, Monte Carlo and tail hold |
