@@ -91,8 +91,11 @@ fix. A row marked open names the step of the plan that will cover it.
        40 CPU-seconds per extracted tone run as the target. Runs are shortened before counts.
      - ``make signoff`` prints the CPU time of each signoff run, and CI prints it. Every
        ``.spiceinit`` the project writes ends in ``set num_threads=1`` (``bout.spice``), which
-       ``tests/test_spice.py`` reads back from a run. Every mixer bench prints ngspice's analysis
-       time (``analysis_s``), and ``doc/ff_mixer.rst`` keeps the count with the measured times.
+       ``tests/test_spice.py`` reads back from a run. Every mixer bench prints the CPU of its
+       ngspice process (``cpu_s``), and ``studies/cpu_count.py`` sums them by kind of run. The
+       two-core ``.ci/run`` of commit ee4be41 on a clean clone with an empty HOME (``taskset -c
+       0,1``) ended green in 29.9 minutes; its ngspice runs took 45.0 CPU-minutes, a tone level 40
+       CPU-seconds on the extracted netlist (``doc/ff_mixer.rst``, CPU count).
    * - R7
      - The planted IIP3 faults might not fail the row. Doubling R_EA can move quad A toward its
        own null, and with equal currents the bias swap changes nothing.
@@ -324,3 +327,39 @@ findings came back. The table gives each with what was done about it. None eased
        5 ns at Nx = 1 and 4. The slowest pole is the chokes', which the block's output stretches to
        22 to 25 ns, and the tone bench takes what is left of it out of its window
        (``doc/ff_mixer.rst``).
+
+Review of the drawn block
+-------------------------
+
+These cases were found on signoff's extraction of the drawn mixer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - The wiring takes the cancellation. On the layout of f3eb6c2 the tone bench reads 12.93 dBm at
+       tt and -37 dBm per tone, 20.46 dBm with every wiring capacitor removed, and 11.46 dBm with
+       quad A alone: 1.47 dB of cancellation against 7.70 dB on the schematic. Quad A's emitter
+       nodes carry the largest share, and their wiring was neither small nor balanced (91.2 and
+       105.4 fF), with 23.7 fF from quad A's N node to quad B's P node against 1.9 fF crossed the
+       other way.
+     - high
+     - Parasitic symmetry as an own check (``make check-symmetry``) on signoff's extraction, and a
+       layout whose tail buses cross at the axis and lie over their own units, whose quad A lines
+       pass outside quad B, and whose R_E bands keep quad A's nodes from quad B's. Re-centring
+       quad B on the drawn block follows in a later step.
+     - Open. ``studies/wiring_share.py`` (``doc/studies/wiring_share.rst``) on the layout of
+       c807e2e: 13.80 dBm at tt and 13.03 dBm at slow_hot, 2.25 and 1.79 dB of cancellation against
+       1.47 and 1.12 dB before; the schematic keeps 7.70 and 5.31 dB. Quad A's emitter nodes carry
+       79.4 and 80.3 fF, not the half of the old figures that was the aim, because each node keeps
+       the collector stubs of its thirteen tail units and their bus along the 195 um tail row, which
+       its single reference unit ties to one row.
+       ``make check-symmetry`` passes with four listed misses, all from the quads' base buses and
+       the LO's entry from the left (``doc/ff_mixer.rst``, Parasitic symmetry).
+

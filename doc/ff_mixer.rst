@@ -60,7 +60,7 @@ Layout
 The layout (``bout/blocks/ff_mixer.py``, drawn by ``layout/ff_mixer.py``) is 336 um by 310 um,
 104 123 um2 in signoff's area figure against the 0.14 mm2 stretch row. Every active device comes from
 a primitive, and the picture above (``make picture``, ``doc/layout_png.py``) shows the drawing layers
-of the extracted layout of commit f6932b6.
+of the layout of commit c807e2e.
 
 Every differential path is symmetric about the vertical axis, P on the left and N on the right.
 The RF pair enters at the bottom edge and reaches the two C_A blocks after 9 um, because every um of
@@ -83,11 +83,11 @@ right.
      - on the axis, B mirrored so that both quads' IFP plate lies on the left; B's crossed
        collectors then need no crossing of wires
    * - R_E array
-     - ``resistor_array`` rppd 2 um by 1 um, row ABCFACCAGCEA with a dummy at each end
+     - ``resistor_array`` rppd 2 um by 1 um, row AFCBACCAECGA with a dummy at each end
      - on the axis; A and C are R_EA's P and N units, B and E the P chain of R_EB, F and G the N
        chain, each group mirrored in pairs so that P and N share one centroid
    * - tail mirror
-     - ``current_mirror`` of 29 Nx 1 units, row NPNPNPNPPNPNPSRTNPNPNNPNPNPNP
+     - ``current_mirror`` of 29 Nx 1 units, row NPNPNPNPPNPNPSRTNPNPNNPNPNPNP, P and N buses crossed
      - on the axis; R the reference, S and T the tails of quad B, P and N thirteen tails of quad A
        per node, P, N and R on one centroid and every unit the mirror image of its partner
    * - V_B replica
@@ -103,9 +103,19 @@ right.
      - ``shielded_route`` on Metal3, 1 um lines and gaps, planes on Metal2 and Metal4
      - RF 9 um, LO 98 um, IF 85 um
 
-Each quad's emitter buses are tapped on Metal4 either side of the axis (quad A at 5.5 um, quad B at
-2 um), run down past quad B and the array's upper bands, where each lands on its own band, and end on
-the tail mirror's output buses. R_EA's lower bands reach their C_A block on a 4 um Metal5 line, and
+Each quad's emitter buses are tapped on Metal4 either side of the axis, quad B's at 1.25 um and
+quad A's at 5.6 um. Quad A's lines step out on Metal5 between the two quads' rings to 17.4 um and pass
+quad B outside its ring, clear of its emitter and LO buses. All four run down over the array's upper
+bands, where each lands on its own band, and end on the tail mirror's output buses. Each output bus
+of the mirror lies over its own units only, so quad B's two are one unit long. Quad A's two swap
+levels at the reference: P's units left of the axis reach the lower level and those right of it the
+upper, N's the other way round, and P crosses over on Metal3 where N jogs on Metal2, so that the two
+buses are mirror images but for the crossing. The array's bands are ordered so that no band of quad
+A's emitter or C_A nodes lies beside one of quad B's, with R_EA's emitter bands nearest the row. R_EB's
+emitter bands stop at their own unit and the tap rather than running the whole row; the P chain's
+upper unit sits nearer the axis than the N chain's, which with quad B's P line drawn 1.3 um wide
+against 1.5 um balances quad B's P node, whose outer-pair emitter bus in ``hbt_quad`` is the longer.
+R_EA's lower bands reach their C_A block on a 4 um Metal5 line, and
 R_EB's cross to C_B on Metal5. The LO bases leave both quads at their left end and meet on Metal2
 (BP) and Metal3 (BN) outside the rings. Ground is a TopMetal2 rail over the tail mirror's emitter bar,
 stitched to it every 6 um so that every tail's emitter sits at one potential, with the GND pin at the
@@ -116,7 +126,8 @@ bands and the tail ring on Metal1.
 ``make check-centroid`` finds each quad's pairs, the P and N units of R_EA and of R_EB and the tail
 mirror's P, N and reference units on one centroid, and every R_E and tail unit, the quads' outer and
 inner pairs and the C_A, C_B and C_I caps mirrored about the axis within one grid step. ``make
-check-rings`` finds every npn13G2 inside a closed GND ring and every RF, LO and IF line shielded.
+check-rings`` finds every npn13G2 of the layout inside a closed GND ring, each quad's and mirror's
+devices inside the ring that names them, and every RF, LO and IF line shielded.
 ``make check-rules`` finds no LU.b or wide-line spacing marker.
 
 Three changes of the schematic follow from the primitives. The tails are thirteen Nx 1 units per node
@@ -125,6 +136,109 @@ extraction would split the drawn Nx 10 and Nx 2 devices into parallel Nx 1 devic
 units keep the extracted netlist and the drawing alike. The unit tails give 13 units of current
 against the 12.8 of Nx 10, 2 and 1. The V_B replica and the LO bias pair are arrays with a dummy at
 each end, tied to GND, which the schematic now holds (RD3 to RD6).
+
+Wiring and the cancellation
+---------------------------
+
+The drawn block keeps less of the cancellation than the schematic. ``studies/wiring_share.py``
+(``doc/studies/wiring_share.rst``) runs the tone bench on signoff's extraction with groups of wiring
+capacitors removed and with each quad alone, at tt and slow_hot. The figures below are at -37 dBm per
+tone, where the IM3 stands furthest over the bench's floor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - IIP3 (dBm), tt / slow_hot
+     - layout of f3eb6c2
+     - layout of c807e2e
+   * - as extracted
+     - 12.93 / 12.29
+     - 13.80 / 13.03
+   * - every wiring capacitor removed
+     - 20.46 / 17.53
+     - 20.46 / 17.53
+   * - quad A's emitter nodes' wiring removed
+     - 16.11 / 14.61
+     - 16.45 / 14.94
+   * - quad A alone
+     - 11.46 / 11.17
+     - 11.55 / 11.24
+   * - cancellation, both quads against quad A alone (dB)
+     - 1.47 / 1.12
+     - 2.25 / 1.79
+
+The schematic gives 20.46 and 17.53 dBm and a cancellation of 7.70 and 5.31 dB, and without its wiring
+capacitors the extracted netlist reads the same within 0.01 dB. Quad A alone loses only 1.3 dB to the
+wiring, so what the wiring takes is the cancellation, which rests on quad B's IM3 matching quad A's
+in phase and size.
+
+The layout of c807e2e wins back 0.87 dB at tt of the 7.52 dB that the wiring took, not the half that
+was the aim. Its emitter nodes carry less and matched wiring capacitance (extracted, fF):
+
+.. list-table::
+   :header-rows: 1
+
+   * - nets
+     - f3eb6c2, P / N
+     - c807e2e, P / N
+   * - quad A's emitter nodes (eap, ean), total
+     - 91.2 / 105.4
+     - 79.4 / 80.3
+   * - quad B's emitter nodes (ebp, ebn), total
+     - 70.9 / 59.2
+     - 23.1 / 22.1
+   * - eap to ean
+     - 26.1
+     - 16.9
+   * - quad A's to quad B's, crossed (eap-ebn / ean-ebp)
+     - 1.9 / 23.7
+     - 2.1 / 2.5
+   * - C_A sheets (xap, xan), total
+     - 157.8 / 166.8
+     - 164.5 / 166.3
+
+Quad B's emitter buses, which ran the whole tail row beside quad A's, now lie over their own units.
+Quad A's emitter nodes cannot shrink much further in this floorplan: each keeps the collector stubs of
+its thirteen tail units and their bus along the 195 um row, and the single reference unit, which
+must sit on the units' centroid, ties them to that row. Re-centring quad B on the drawn block, rather
+than on the schematic, is the next step.
+
+Parasitic symmetry
+------------------
+
+``make check-symmetry`` holds the wiring capacitance of the mixer's differential pairs to the limits
+of the intent (``README.md``, own checks). On the layout of c807e2e every pair's totals agree and the
+differential couplings between the two quads' emitter pairs and to the other quad's C sheets are
+-1.07, +0.55 and +0.20 fF against the 2 fF limit. Four findings stand as listed misses, each printed
+by every run with its figure, and each fails the check if it grows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - finding
+     - figure (fF)
+     - limit (fF)
+     - cause
+   * - bases, P and N totals
+     - 54.86 / 52.71
+     - 1.65 apart
+     - BP carries 2.0 fF more coupling to the emitter nodes than BN
+   * - quad A's emitters to the bases, same sense
+     - 2.92 / 0.88
+     - 0.50 apart
+     - in ``hbt_quad`` LOP runs on Metal2 under the row beside the outer pair's emitter bus, the P node,
+       and LON on Metal1 below it; quad A's P line also crosses quad B's LO feeds
+   * - quad A's emitters to the bases, crossed
+     - 2.34 / 1.12
+     - 0.50 apart
+     - the LO enters from the left edge, so only quad A's P line crosses quad B's LON feed
+   * - quad B's emitters to the bases, same sense
+     - 1.31 / 0.25
+     - 0.50 apart
+     - quad B's outer-pair emitter bus beside its LOP bus in ``hbt_quad``
+
+All four come from the quads' base buses and the LO's entry at the left edge. They stay until the
+quad draws its bases alike on both sides of its emitter buses and the LO reaches the quads on the axis.
 
 Results
 -------
@@ -517,56 +631,62 @@ two levels read third-order products (12.95 and 13.15 dBm at tt).
 CPU count
 ---------
 
-One ``.ci/run`` of commit f6932b6 on a clean clone with an empty HOME, held to two cores
-(``taskset -c 0,1``), exited 0 after 77.3 minutes, over the 60 minutes that CI must keep on two
-cores. ``make test`` starts the mixer's signoff run once the layout is drawn, beside the chain of
-drawing, pytest (7.9 minutes), the own checks and the primitives' signoff run (4.6 minutes). The
-mixer's run used 130 minutes of user CPU in 76.8 minutes. The times per run below are ngspice's
-analysis times, which include waiting for a core.
+One ``.ci/run`` of commit ee4be41 on a clean clone with an empty HOME, held to two cores
+(``taskset -c 0,1``), ended green in 29.9 minutes, against the 60 minutes that CI must keep on two
+cores and the 50 that leave room for the own R/C netlist. ``make test`` starts the mixer's signoff
+run once the layout is drawn, beside the chain of drawing, pytest (5.6 minutes), the own checks and
+the primitives' signoff run (3.3 CPU-minutes). The mixer's run used 46.1 CPU-minutes in 29.5 minutes.
+The CPU of each ngspice process, summed by kind of run by ``studies/cpu_count.py``:
 
 .. list-table::
    :header-rows: 1
 
    * - work in CI
      - runs
-     - time each
-     - total
+     - CPU each (s)
+     - CPU total (min)
    * - tone, LO-alone run and two levels, corners
      - 5
-     - 184 to 357 s
-     - 20.6 min
-   * - tone, LO-alone run and one level, mismatch samples
+     - 73
+     - 6.1
+   * - tone, LO-alone run and the lower level, mismatch samples
      - 40
-     - 83 to 122 s
-     - 63.7 min
-   * - tone under the two IIP3 faults
+     - 40
+     - 26.8
+   * - tone, LO-alone run and the lower level, under the two IIP3 faults
      - 10
-     - 151 to 181 s
-     - 28.0 min
+     - 40
+     - 6.7
+   * - gain, match and dc at the corners
+     - 15
+     - 6
+     - 1.6
+   * - gain under the degeneration fault
+     - 5
+     - 15
+     - 1.2
    * - noise at tt
      - 1
-     - 235 s
-     - 3.9 min
-   * - gain, dc and match at the corners, gain under the degeneration fault, drc, lvs, pex and
-       the fault builds
+     - 153
+     - 2.5
+   * - all ngspice runs
+     - 76
      -
-     -
-     - about 14 min
-   * - the chain beside it (pytest, own checks, the primitives' signoff run)
-     -
-     -
-     - about 12 min of user CPU
+     - 45.0
 
-Before the layout the same CI took 47 to 54 minutes. The extracted netlist costs about twice the
-schematic's time per step (see Start of the tone runs), and the shortened start saved about 40 %
-of each tone run, which does not make up for it. In one sample run (seed 1, extracted) 63 % of the
-time went to evaluating the devices, 17 % to factoring the matrix and 5 % to solving it; each of
-the six dummy rppd units, all evaluated as compiled models, cost about 2 % of the run.
+A tone level takes 40 CPU-seconds, under the 55 of the plan's budget. The same CI of commit 7f02188
+took 49.6 minutes on the machine of the earlier runs, with 57 to 65 CPU-seconds a level. The counts
+and benches of the two runs differ only in the gain and dc benches' window, which now opens after
+40 ns rather than 80 ns (the gain moved by under 0.005 dB and the dc voltages by 3.3 mV at most), so
+most of the difference is the machine's. The tone bench's window and levels are those of Tone bench.
 
-The limit of 60 minutes on two cores is not met. Drawing the replica's resistor and the LO bias pair
-as single rppd units without dummies would save about 8 % of every run, and the shortened start
-could serve the gain and dc benches too, but together these leave the run over 60 minutes, because
-the 50 tone runs at 2.5 ps over 440 ns alone take about 110 CPU-minutes.
+``studies/tone_profile.py`` (``doc/studies/tone_profile.rst``) times one level at tt on signoff's
+extraction with one group of elements removed or replaced, each netlist three times on one core
+otherwise idle, the two-core CI above running on two other cores. Device evaluation takes 53 % of the
+run, factoring 16 % and solving 5 %. The six dummy rppd units cost 11.6 % of the run and every rppd as
+a plain resistor would save 28.6 %; the npn13G2's self-heating costs 18 %, and the 252 wiring
+capacitors 4 %. No drawing change was made for time: the dummies guard the resistor ratios, and the
+self-heating sets the tail compliance that the voltage budget reads.
 
 IIP2 and the bias-tee choke
 ---------------------------
