@@ -9,6 +9,7 @@ import pytest
 from bout import draw, kit, pcells
 from bout.blocks import ff_mixer
 from bout.checks import centroid, named_devices, read_layout, read_record, rings
+from bout.extract import rc
 from bout.primitives import DEVICE_PROPERTY, named_instance
 from conftest import ROOT, assert_ports_labelled, draw_structure
 
@@ -137,6 +138,28 @@ def test_the_drawing_script_ends_with_one_line_and_no_file(tmp_path):
     assert os.listdir(tmp_path) == [] or not list(tmp_path.glob("ff_mixer.*"))
 
 
+def pin_net(connectivity, pins, device, index):
+    return connectivity.net_at("Metal1", pins[device]["boxes"]["Metal1"][index]).cluster_id
+
+
+@pytest.mark.parametrize("sizes", ["re_a_units=2", "re_a_units=4"])
+def test_r_ea_lies_on_quad_a_emitter_nodes_for_a_short_and_a_long_row(tmp_path, sizes):
+    # with two units a side the R_E row ends inside quad A's emitter lines, which must reach in to it
+    environment = dict(pcells.klayout_environment(), BOUT_GDS=str(tmp_path), BOUT_SIZES=sizes, TMPDIR=str(tmp_path))
+    subprocess.run(["klayout", "-zz", "-r", str(SCRIPT)], env=environment, cwd=ROOT, check=True)
+    layout, top = read_layout(tmp_path / "ff_mixer.gds")
+    pins = rc.device_pins(layout, top)
+    top.flatten(-1, True)
+    connectivity = rc.Connectivity(layout, top, kit.read_itf())
+    # a resistor's pads from the bottom up, a tail unit's collector the topmost
+    eap, ean = pin_net(connectivity, pins, "T/QP1", -1), pin_net(connectivity, pins, "T/QN1", -1)
+    assert eap != ean
+    units = [name for name in pins if name.startswith(("RE/RA", "RE/RC"))]
+    assert len(units) == 2 * int(sizes.split("=")[1])
+    for name in units:
+        assert pin_net(connectivity, pins, name, 1) == (eap if name.startswith("RE/RA") else ean), name
+
+
 # patterns
 
 def test_emitter_pattern_pairs_like_units_about_the_centre():
@@ -157,8 +180,8 @@ def test_p_chain_top_lies_nearer_the_axis_than_the_n_chain_top():
 
 
 def band_neighbours(order, nets, side):
-    names = [nets[letter][side] for letter in order]
-    return list(zip(names, names[1:]))
+    names = [nets[letter][side] if letter else None for letter in order]
+    return [(first, second) for first, second in zip(names, names[1:]) if first and second]
 
 
 @pytest.mark.parametrize("re_b_units", [2, 4])
@@ -166,13 +189,14 @@ def test_no_band_of_quad_a_lies_beside_one_of_quad_b(re_b_units):
     _, chain_p, chain_n = ff_mixer.emitter_pattern(ff_mixer.Sizes(re_b_units=re_b_units))
     nets = ff_mixer.emitter_nets(chain_p, chain_n)
     top, bottom = ff_mixer.band_order(chain_p, chain_n)
-    assert sorted(top) == sorted(bottom) == sorted(nets)
+    assert sorted(filter(None, top)) == sorted(filter(None, bottom)) == sorted(nets)
     quad_a = {"EAP", "EAN", "XAP", "XAN"}
     quad_b = {"EBP", "EBN", "XBP", "XBN"}
     for order, side in ((top, 0), (bottom, 1)):
         for first, second in band_neighbours(order, nets, side):
             assert not ({first, second} & quad_a and {first, second} & quad_b), (first, second)
-    assert [nets[letter][0] for letter in top[:2]] == ["EAP", "EAN"]
+            assert {first, second} not in ({"EAP", "EAN"}, {"XAP", "XAN"}), (first, second)
+    assert [nets[letter][0] if letter else None for letter in top[:3]] == ["EAP", None, "EAN"]
 
 
 def test_emitter_chains_run_from_the_coupling_node_to_the_emitter():

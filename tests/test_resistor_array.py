@@ -1,9 +1,11 @@
+import json
 import re
 
 import klayout.db as db
 import pytest
 
-from bout import kit
+from bout import kit, pcells
+from bout.primitives import resistor_array as resistor_array_module
 from bout.checks import centroid, read_layout
 from bout.primitives.resistor_array import resistor_array
 from conftest import ROOT, assert_ports_labelled, moved_copy
@@ -62,3 +64,40 @@ def test_sizes_the_pcells_cannot_draw_are_refused():
 def test_band_order_and_spans_name_the_pattern_letters(order, spans):
     with pytest.raises(ValueError):
         resistor_array(db.Layout(), pattern="ABBA", order=order, top_spans=spans)
+
+
+
+def drawn_array(tmp_path, **arguments):
+    out = tmp_path / "array.json"
+    pcells.run_klayout(ROOT / "tests" / "cases" / "array" / "probe.py",
+                       {"arguments": json.dumps(arguments), "out": out}, cwd=ROOT)
+    return json.loads(out.read_text())
+
+
+def band_bottom(record, net):
+    return next(item["box"][1] for item in record["ports"] if item["net"] == net)
+
+
+def test_empty_level_puts_the_next_band_a_band_further_out(tmp_path):
+    plain = drawn_array(tmp_path, pattern="ABBA", order=[["A", "B"], ["A", "B"]])
+    spaced = drawn_array(tmp_path, pattern="ABBA", order=[["A", None, "B"], ["A", "B"]])
+    step = resistor_array_module.BAND_WIDTH + resistor_array_module.BAND_GAP
+    assert band_bottom(spaced, "A1") == pytest.approx(band_bottom(plain, "A1"))
+    assert band_bottom(spaced, "B1") == pytest.approx(band_bottom(plain, "B1") + step)
+    assert band_bottom(spaced, "A2") == pytest.approx(band_bottom(plain, "A2"))
+    assert band_bottom(spaced, "B2") == pytest.approx(band_bottom(plain, "B2"))
+
+
+@pytest.mark.parametrize("narrow", [0.9, 3.0])
+def test_narrow_lane_outside_its_range_is_refused(tmp_path, narrow):
+    assert "narrow" in drawn_array(tmp_path, pattern="ABBA", narrow=narrow).get("error", "")
+
+
+def test_narrow_lanes_are_that_wide_under_the_other_bands(tmp_path):
+    # bottom bands A2, B2 and the dummies' from the row outwards: B's lanes pass under A2 and end on
+    # B2 as wide as before, the dummies' lanes pass under both
+    narrow = drawn_array(tmp_path, pattern="ABBA", order=[["A", "B"], ["A", "B"]], narrow=1.0)
+    wide = drawn_array(tmp_path, pattern="ABBA", order=[["A", "B"], ["A", "B"]])
+    for net in ("A2", "B2"):
+        assert narrow["metal1_widths"][net] == [1.0, max(wide["metal1_widths"][net])]
+        assert 1.0 not in wide["metal1_widths"][net]

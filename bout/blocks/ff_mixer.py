@@ -41,7 +41,9 @@ GAP = 2.0
 EA_TAP = 5.6
 EA_LINE = 17.4
 EB_TAP = 1.25
-EBP_WIDTH = 1.3
+EBP_WIDTH = 1.1
+# the R_E array's lanes where they pass under the other nets' bands (um)
+LANE_NARROW = 1.0
 
 # block edges where the LO, VCC and GND pins and the IF pins lie
 LEFT_EDGE = -186.0
@@ -144,9 +146,11 @@ def band_order(chain_p, chain_n):
     """R_E bands from the row outwards, top and bottom, so that no band of quad A's nodes lies beside
     one of quad B's. On top R_EA's lie nearest, P first, which keeps quad A's emitter wiring
     shortest, then the chains' inner bands, N before P, then R_EB's ends, P before N. Below, the
-    C_A bands lie between the two chains' inner bands, each beside its own, then C_B's, P before N."""
-    top = ["A", "C"] + list(chain_n[:-1]) + list(chain_p[:-1]) + [chain_p[-1], chain_n[-1]]
-    bottom = list(chain_p[1:]) + ["A", "C"] + list(chain_n[1:]) + [chain_p[0], chain_n[0]]
+    C_A bands lie between the two chains' inner bands, each beside its own, then C_B's, P before N.
+    An empty level (None) lies between R_EA's P and N bands on both sides, because each pair carries
+    the RF in opposite senses."""
+    top = ["A", None, "C"] + list(chain_n[:-1]) + list(chain_p[:-1]) + [chain_p[-1], chain_n[-1]]
+    bottom = list(chain_p[1:]) + ["A", None, "C"] + list(chain_n[1:]) + [chain_p[0], chain_n[0]]
     return top, bottom
 
 
@@ -294,7 +298,7 @@ def ff_mixer(layout, sizes=Sizes()):
     # its quad's outer pair has the longer emitter bus, so its band stops at its own unit and the tap
     centre = (len(pattern) + 1) * (UNIT_W + 1.0) / 2 + UNIT_W / 2
     emitter = resistor_array(layout, "rppd", UNIT_W, UNIT_L, pattern, nets=emitter_nets(chain_p, chain_n),
-                             dummy_net="GND", order=band_order(chain_p, chain_n),
+                             dummy_net="GND", order=band_order(chain_p, chain_n), narrow=LANE_NARROW,
                              top_spans={chain_p[-1]: (centre - EB_TAP - 1.0, centre - EB_TAP + 1.0),
                                         chain_n[-1]: (centre + EB_TAP - 1.0, centre + EB_TAP + 1.0)})
     array_box = draw.box_um(emitter.cell.bbox())
@@ -458,7 +462,10 @@ def _emitter_nodes(state):
             tail_bus = (min(tail_bus[0], left), tail_bus[1], max(tail_bus[2], right), tail_bus[3])
             canvas.rect("Metal2", *tail_bus)
         canvas.rect("Metal4", left, tail_bus[1], right, top)
-        canvas.stack(left, band[1], right, band[3], "Metal2", "Metal4")
+        # a line beyond its band's end (a short R_E row) reaches in on Metal4 to the band's end
+        inside = min(max(left, band[0]), band[2] - (right - left))
+        canvas.rect("Metal4", min(left, inside), band[1], max(right, inside + right - left), band[3])
+        canvas.stack(inside, band[1], inside + right - left, band[3], "Metal2", "Metal4")
         canvas.stack(left, tail_bus[1], right, tail_bus[3], "Metal2", "Metal4")
 
 

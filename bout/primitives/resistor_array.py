@@ -9,6 +9,8 @@ KINDS = ("rppd", "rsil")
 BAND_WIDTH = 2.0
 BAND_GAP = 0.5
 LANE_SPACE = 0.25
+# a narrowed lane's least width (um); each lane of the mixer's R_EA carries a quarter of quad A's tail
+NARROW_LEAST = 1.0
 
 
 def _check_size(kind, w, l):
@@ -31,13 +33,15 @@ def terminals(layout, unit):
 
 
 def resistor_array(layout, kind="rppd", w=2.0, l=1.0, pattern="ABBA", spacing=1.0,
-                   nets=None, dummy_net="DUMMY", order=None, top_spans=None):
+                   nets=None, dummy_net="DUMMY", order=None, top_spans=None, narrow=None):
     """Units of each letter are joined in parallel; nets maps a letter to its (top, bottom) nets.
 
     order gives the letters' bands from the row outwards, one list for the top bands and one for the
-    bottom bands (alphabetical if None). top_spans maps a letter to the (left, right) um, in the
-    array's own coordinates, that its top band must reach beyond its own units; such a band does not
-    run the whole row."""
+    bottom bands (alphabetical if None); None in a list leaves that level empty, so that the bands
+    either side of it lie a band further apart. top_spans maps a letter to the (left, right) um, in
+    the array's own coordinates, that its top band must reach beyond its own units; such a band does
+    not run the whole row. narrow (um) is the width of each lane between its pad and its band, where
+    it passes under the other nets' bands; without it a lane is as wide as its pitch allows."""
     _check_size(kind, w, l)
     if not pattern or not pattern.isalpha() or not pattern.isupper():
         raise ValueError("pattern is a string of capital letters, one per unit")
@@ -48,7 +52,8 @@ def resistor_array(layout, kind="rppd", w=2.0, l=1.0, pattern="ABBA", spacing=1.
     if set(nets) != set(groups):
         raise ValueError("nets must name every letter of the pattern")
     top_order, bottom_order = order or (groups, groups)
-    if sorted(top_order) != groups or sorted(bottom_order) != groups:
+    if sorted(item for item in top_order if item is not None) != groups or \
+            sorted(item for item in bottom_order if item is not None) != groups:
         raise ValueError("each order must hold every letter of the pattern once")
     if set(top_spans or {}) - set(groups):
         raise ValueError("top_spans names a letter that is not in the pattern")
@@ -73,6 +78,9 @@ def resistor_array(layout, kind="rppd", w=2.0, l=1.0, pattern="ABBA", spacing=1.
     # a Metal1 lane as wide as its pitch allows to its own band, so that one via level carries it
     band, gap = draw.dbu(BAND_WIDTH), draw.dbu(BAND_GAP)
     lane = (pitch - draw.dbu(LANE_SPACE)) // 10 * 10
+    if narrow is not None and not draw.dbu(NARROW_LEAST) <= draw.dbu(narrow) <= lane:
+        raise ValueError(f"narrow = {narrow} um is outside {NARROW_LEAST} to {draw.um(lane)} um, the lane this "
+                         "pitch allows")
     frame = unit.bbox()
     first_top = max(frame.top, top_pad.top) + gap
     first_bottom = min(frame.bottom, bottom_pad.bottom) - gap
@@ -84,8 +92,8 @@ def resistor_array(layout, kind="rppd", w=2.0, l=1.0, pattern="ABBA", spacing=1.
     for group in groups + ["dummy"]:
         members = [item for item in units if item["group"] == group]
         right = row_right + (gap + band if group == "dummy" else 0)
-        top_level = list(top_order).index(group) if group != "dummy" else len(groups)
-        bottom_level = list(bottom_order).index(group) if group != "dummy" else len(groups)
+        top_level = list(top_order).index(group) if group != "dummy" else len(top_order)
+        bottom_level = list(bottom_order).index(group) if group != "dummy" else len(bottom_order)
         top_left, top_right = row_left, right
         if group in (top_spans or {}):
             lanes = [item["top"].center().x for item in members]
@@ -101,7 +109,7 @@ def resistor_array(layout, kind="rppd", w=2.0, l=1.0, pattern="ABBA", spacing=1.
         for item in members:
             center = item["top"].center().x
             for pad, target in ((item["top"], top_band), (item["bottom"], bottom_band)):
-                pad_lane(layout, array, pad, target, center, lane)
+                pad_lane(layout, array, pad, target, center, lane, narrow)
         if group != "dummy":
             top_net, bottom_net = nets[group]
             ports.append(port(top_net, "Metal2", top_band))
@@ -128,10 +136,18 @@ def resistor_array(layout, kind="rppd", w=2.0, l=1.0, pattern="ABBA", spacing=1.
     return Primitive(array, ports, intent)
 
 
-def pad_lane(layout, cell, pad, target, center, lane):
-    """A Metal1 lane at x = center from a resistor's pad to a Metal2 band above or below it, with its vias."""
+def pad_lane(layout, cell, pad, target, center, lane, narrow=None):
+    """A Metal1 lane at x = center from a resistor's pad to a Metal2 band above or below it, with its vias.
+
+    With narrow (um) the lane is that wide between the pad and the band, and as wide as lane over both."""
     column = db.Box(center - lane // 2, min(pad.bottom, target.bottom), center + lane // 2, max(pad.top, target.top))
-    draw.rect(layout, cell, "Metal1", column)
+    if narrow is None:
+        draw.rect(layout, cell, "Metal1", column)
+    else:
+        half = draw.dbu(narrow) // 2
+        draw.rect(layout, cell, "Metal1", db.Box(center - half, column.bottom, center + half, column.top))
+        for end in (pad, target):
+            draw.rect(layout, cell, "Metal1", db.Box(column.left, end.bottom, column.right, end.top))
     draw.via_array(layout, cell, "Via1", db.Box(column.left, target.bottom, column.right, target.top))
     return column
 
