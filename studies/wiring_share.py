@@ -52,12 +52,18 @@ class Row:
     every: bool = False
     between: bool = False
     alone: str = ""
+    # with scale, the group's Cw lines are kept at that share of their value rather than taken out
+    scale: float = 0.0
 
 
 ROWS = (
     Row("as_extracted", "as extracted"),
     Row("no_wiring", "every wiring capacitor removed", every=True),
     Row("quad_a_emitters", "quad A's emitter nodes (eap, ean)", nets=("eap", "ean")),
+    Row("quad_a_emitters_half", "quad A's emitter nodes (eap, ean), kept at one half", nets=("eap", "ean"),
+        scale=0.5),
+    Row("quad_a_emitters_third", "quad A's emitter nodes (eap, ean), kept at one third", nets=("eap", "ean"),
+        scale=1 / 3),
     Row("emitter_couplings", "couplings among the four emitter nodes", nets=("eap", "ean", "ebp", "ebn"),
         between=True),
     Row("c_a_sheets", "C_A sheets (xap, xan)", nets=("xap", "xan")),
@@ -105,7 +111,28 @@ def wiring(text):
 def remove_wiring(text, nets=(), between=False, every=False):
     """The netlist without the Cw lines that touch any of nets, or with between only those that join
     two of them; every removes them all. Returns the text and the removed lines."""
-    lines = _lines(text)
+    lines, removed = _lines(text), _selected(text, nets, between, every)
+    gone = set(removed)
+    kept = [line for index, line in enumerate(lines) if index not in gone]
+    return "\n".join(kept) + "\n", [lines[index] for index in removed]
+
+
+def scale_wiring(text, nets, factor):
+    """The netlist with every Cw line that touches any of nets at factor times its value, 0 < factor
+    < 1. Returns the text and the lines as they were."""
+    if not 0.0 < factor < 1.0:
+        raise NetlistError(f"a scale of {factor} is not between 0 and 1")
+    lines, chosen = _lines(text), _selected(text, nets, False, False)
+    before = [lines[index] for index in chosen]
+    for index in chosen:
+        match = WIRING.match(lines[index])
+        farad = float(match.group(4)) * factor
+        lines[index] = f"{match.group(1)} {match.group(2)} {match.group(3)} {farad:.6g}"
+    return "\n".join(lines) + "\n", before
+
+
+def _selected(text, nets, between, every):
+    """Indices of the Cw lines that remove_wiring takes out."""
     capacitors = wiring(text)
     wanted = {net.lower() for net in nets}
     if not every:
@@ -122,9 +149,7 @@ def remove_wiring(text, nets=(), between=False, every=False):
             removed.append(index)
     if not removed:
         raise NetlistError(f"no Cw line joins two of {', '.join(nets)}")
-    gone = set(removed)
-    kept = [line for index, line in enumerate(lines) if index not in gone]
-    return "\n".join(kept) + "\n", [lines[index] for index in removed]
+    return removed
 
 
 def _instance(line):
@@ -328,6 +353,10 @@ def run_row(item):
         text, moved = cut(text, other, impedances)
         result.update(cut=other, impedance={side: [value.real, value.imag] for side, value in impedances.items()},
                       moved=moved, cpu_s=cpu_s)
+    elif row.scale:
+        text, scaled = scale_wiring(text, row.nets, row.scale)
+        result.update(removed=len(scaled), scale=row.scale,
+                      removed_f=(1 - row.scale) * sum(float(line.split()[3]) for line in scaled))
     elif row.every or row.nets:
         text, removed = remove_wiring(text, row.nets, row.between, row.every)
         result.update(removed=len(removed), removed_f=sum(float(line.split()[3]) for line in removed))
@@ -527,7 +556,9 @@ def report():
              f"(``benches/mixer_tone.sp`` as it stands, {levels[0]:g} and {levels[1]:g} dBm per tone) on that netlist",
              "with one group of Cw lines taken out: every Cw line that touches a net of the group, except for the",
              "couplings among the four emitter nodes, where only the lines between two of them go. The schematic",
-             "rows run the built schematic netlist, which has no wiring capacitance. No run draws a mismatch sample.", "",
+             "rows run the built schematic netlist, which has no wiring capacitance. No run draws a mismatch sample.",
+             "Two rows keep the Cw lines of quad A's emitter nodes at one half and one third of their value",
+             "instead, as a drawing with that much less wiring on those nodes would.", "",
              "For a quad alone, the other quad's RF drive is cut as the quad-polarity study cuts it",
              "(``doc/studies/quad_polarity.rst``): an AC run of the bench's circuit, the LO at its bias and the tones",
              "driven differentially, reads the impedance that each RF pin sees into that quad's path at",
@@ -560,6 +591,8 @@ def report():
     for row in ROWS:
         first = by_row(stores[-1]).get((row.name, CORNERS[0]), {})
         taken = f"{first['removed']} ({first['removed_f'] * 1e15:.1f} fF)" if "removed" in first else "-"
+        if "scale" in first:
+            taken = f"{first['removed']} kept at {first['scale']:.2f} ({first['removed_f'] * 1e15:.1f} fF taken)"
         cells = [row.netlist, row.label, taken]
         for store in stores:
             runs = by_row(store)

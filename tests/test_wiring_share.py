@@ -63,6 +63,27 @@ def test_a_group_takes_out_every_cw_line_of_its_nets_and_no_other():
     assert text.splitlines() == kept
 
 
+def test_a_scaled_group_keeps_its_lines_at_that_share_and_no_other_line_changes():
+    # a quarter, so that a swap of the share and its complement shows
+    text, before = share.scale_wiring(CELL, ("eap", "ean"), 0.25)
+    assert names(before) == ["Cw0", "Cw1", "Cw2", "Cw9"]
+    lines = changed(CELL, text)
+    assert sorted(lines) == ["Cw0", "Cw1", "Cw2", "Cw9"]
+    assert lines["Cw0"] == "Cw0 GND eap 9.5e-15" and lines["Cw9"] == "Cw9 eap xbp 2.5e-17"
+    assert len(text.splitlines()) == len(CELL.splitlines())
+
+
+@pytest.mark.parametrize("factor", [0.0, 1.0, 1.5])
+def test_a_scale_outside_zero_to_one_fails(factor):
+    with pytest.raises(share.NetlistError, match="between 0 and 1"):
+        share.scale_wiring(CELL, ("eap",), factor)
+
+
+def test_a_scaled_net_with_no_cw_line_fails():
+    with pytest.raises(share.NetlistError, match="no Cw line touches"):
+        share.scale_wiring(CELL, ("eap", "nokit_net"), 0.5)
+
+
 def test_group_nets_are_read_without_regard_to_case():
     _, removed = share.remove_wiring(CELL, ("rfp", "RFN"))
     assert names(removed) == ["Cw4", "Cw5", "Cw6", "Cw7"]
