@@ -1,3 +1,4 @@
+import json
 import subprocess
 import sys
 
@@ -56,6 +57,15 @@ def test_gap_of_one_grid_step_is_reported(cases, name):
 ])
 def test_run_without_contacts(cases, name, count):
     assert len(assert_findings(cases, name)) == count
+
+
+@pytest.mark.parametrize("name", ["ring_widened_0p825", "ring_widened_0p89"])
+def test_band_widened_outward_without_contacts_passes(cases, name):
+    assert assert_findings(cases, name) == []
+
+
+def test_band_widened_outward_still_reports_a_run_without_contacts(cases):
+    assert len(assert_findings(cases, "ring_widened_contacts_missing")) == 1
 
 
 @pytest.mark.parametrize("side", ["left", "top"])
@@ -180,6 +190,25 @@ def test_command_line_status(cases, name, status):
 def test_drawn_structure_passes(request, fixture, name):
     folder = request.getfixturevalue(fixture)
     assert rings.findings(folder / f"{name}.gds") == []
+
+
+@pytest.mark.parametrize("fixture, name, grow_um", [("mirror_layouts", "ts_current_mirror_1to4", 0.825),
+                                                    ("quad_layouts", "ts_hbt_quad_nx4", 0.89)])
+def test_drawn_ring_widened_outward_without_contacts_passes(request, tmp_path, fixture, name, grow_um):
+    source = request.getfixturevalue(fixture) / f"{name}.gds"
+    layout, top = read_layout(source)
+    record = read_record(source)
+    grow = draw.dbu(grow_um)
+    for ring in record["intent"]["rings"]:
+        outer = draw.box(*ring["outer_um"])
+        wider = outer.enlarged(grow, grow)
+        for layer in ("Activ", "pSD", "Metal1"):
+            top.shapes(draw.layer_index(layout, layer)).insert(db.Region(wider) - db.Region(outer))
+        ring["outer_um"] = list(draw.box_um(wider))
+    target = tmp_path / f"{name}.gds"
+    layout.write(str(target))
+    target.with_suffix(".json").write_text(json.dumps(record))
+    assert rings.findings(target) == []
 
 
 # probes on the mixer as drawn at test time

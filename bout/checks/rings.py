@@ -257,7 +257,8 @@ def ring_findings(cell, ring, drawn, dbu):
             lines.append(f"{cell}: ring on {ring['net']} has a gap in {name} of {box.width() * dbu:.3f} x "
                          f"{box.height() * dbu:.3f} um {_at(*_centre(box), dbu)}")
 
-    # contacts per side, the corner squares counted on both sides that meet there
+    # contacts per side, along the inner edge, which faces the devices: a contact of a corner square
+    # counts for both sides that meet there, and a band widened outward needs no more contacts
     limit = round(CONT_GAP_UM / dbu)
     contacts = drawn["Cont"] & band
     sides = (
@@ -268,7 +269,7 @@ def ring_findings(cell, ring, drawn, dbu):
     )
     for side, strip, axis in sides:
         spans = [_span(piece.bbox(), axis) for piece in (contacts & db.Region(strip)).each()]
-        low, high = _span(strip, axis)
+        low, high = _span(inner, axis)
         for start, end in _uncovered(spans, low, high):
             if end - start > limit:
                 middle = (start + end) / 2

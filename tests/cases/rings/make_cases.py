@@ -195,6 +195,15 @@ def contact_gap_case(name, stretch=None):
     return case
 
 
+def widened(case, grow):
+    """The ring's band grown outward by grow (dbu) in Activ, pSD and Metal1, and in the intent."""
+    outer = OUTER.enlarged(grow, grow)
+    for layer in ("Activ", "pSD", "Metal1"):
+        case.top.shapes(case.index(layer)).insert(db.Region(outer) - db.Region(OUTER))
+    case.intent["rings"][0]["outer_um"] = list(draw.box_um(outer))
+    return case
+
+
 def ring_cases():
     cases = [ring_case("ring_closed")]
 
@@ -208,6 +217,15 @@ def ring_cases():
     cases.append(contact_gap_case("ring_contacts_missing"))
     cases.append(contact_gap_case("ring_contacts_at_limit", CONT_LIMIT))
     cases.append(contact_gap_case("ring_contacts_past_limit", CONT_LIMIT + SLIT))
+
+    # the band widened outward with no contact added, by the two widths that a probe of the former
+    # check, which measured along the outer edge, found at all four corners; then the same with
+    # three contacts taken out of the bottom row
+    for name, grow in (("ring_widened_0p825", 825), ("ring_widened_0p89", 890)):
+        cases.append(widened(ring_case(name), grow))
+    case = widened(contact_gap_case("ring_widened_contacts_missing"), 825)
+    case.expected = [case.expected[0].split(" (")[0]]
+    cases.append(case)
 
     # device box at the inner edge and one grid step past it, on the left and on the top side
     for side, edge, past in (("left", db.Box(INNER.left, 0, 4000, 4000), db.Box(INNER.left - SLIT, 0, 4000, 4000)),

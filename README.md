@@ -204,7 +204,8 @@ each device that a ring's `encloses` list names and that ring does not enclose, 
 of the intent's `guard_ring` list that no closed ring on the tie net encloses, each npn13G2 of the
 layout (found by its PCell cell or its emitter window, named or not) that lies in no closed ring,
 each ring of the intent whose band Activ, pSD or Metal1 leaves open or whose contacts lie more than
-0.8 um apart, and each shielded net that lacks its side shield or its plane above or below over
+0.8 um apart along a side's inner edge (a corner square's contacts count for both sides that meet
+there, and a band widened outward needs no more of them), and each shielded net that lacks its side shield or its plane above or below over
 any stretch. A device must lie in the hole of the ring's Activ, and pSD and Metal1 must close
 round it, where Metal1 may reach into the device box from the ring to tie a terminal. On the
 inside of a bend, the last width/2 + reach of a segment before the corner is left to the next
