@@ -414,6 +414,34 @@ def test_coupling_either_name_order(wire_layouts, stack, tmp_path, name):
     assert first == pytest.approx(second, rel=1e-9)
 
 
+def two_lines(near, far):
+    """Labelled Metal1 lines 60 um long, near 2 um right of the wire and far 3.5 um left of it."""
+    def change(layout, top):
+        for name, (left, right) in ((near, (3.0, 4.0)), (far, (-4.5, -3.5))):
+            top.shapes(layout.layer(*kit.layer("Metal1.drawing"))).insert(
+                db.DBox(left, 20, right, 80).to_itype(layout.dbu))
+            label = db.DText(name, db.DTrans(db.DVector((left + right) / 2, 50)))
+            top.shapes(layout.layer(*kit.layer("Metal1.pin"))).insert(label.to_itype(layout.dbu))
+    return change
+
+
+def test_the_larger_coupling_goes_to_the_nearer_line_whichever_net_it_is(wire_layouts, stack, tmp_path):
+    """The geometry swapped under fixed names: the nearer line's coupling is the larger either way."""
+    cell = CELLS["Metal1"]
+    found = {}
+    for near, far in (("AGG", "ZAP"), ("ZAP", "AGG")):
+        folder = tmp_path / near
+        folder.mkdir()
+        gds = wire_copy(wire_layouts, folder, two_lines(near, far))
+        schematics = schematic_copy(folder, f".subckt {cell} IN GND", f".subckt {cell} IN GND AGG ZAP")
+        spice = rc.extract(gds, schematics / f"{cell}.spice", stack, folder / "out")
+        _, capacitors, _ = netlist_rc.read_netlist(spice)
+        found[near] = (netlist_rc.capacitance(capacitors, "IN", near), netlist_rc.capacitance(capacitors, "IN", far))
+    for near_coupling, far_coupling in found.values():
+        assert near_coupling > 1.2 * far_coupling > 0
+    assert found["AGG"] == pytest.approx(found["ZAP"], rel=1e-9)
+
+
 def test_route_coupling_both_ways(route_layouts, stack, tmp_path):
     spice = extract(route_layouts / "ts_bare_route_m3_l50.gds", stack, tmp_path)
     _, capacitors, _ = netlist_rc.read_netlist(spice)
