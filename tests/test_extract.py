@@ -481,6 +481,48 @@ def test_ports_and_devices_follow_the_schematic(wire_layouts, route_layouts, sta
         assert [netlist_rc.net_of(node) for node in written[1:1 + count]] == drawn[1:1 + count]
 
 
+@pytest.fixture(scope="module")
+def mixer(tmp_path_factory):
+    out = tmp_path_factory.mktemp("mixer")
+    draw_structure("ff_mixer.py", out)
+    return out / "ff_mixer.gds"
+
+
+def test_the_mixer_extracts_under_its_schematic_names(mixer, stack, tmp_path):
+    """The layout's hierarchical names map onto the schematic's; every terminal lands on its net."""
+    spice = extract(mixer, stack, tmp_path)
+    ports, devices = subckt(spice, "ff_mixer")
+    schematic_ports, schematic_devices = subckt(ROOT / "netlists" / "ff_mixer.spice", "ff_mixer")
+    assert ports == schematic_ports
+    assert [words[0] for words in devices] == [words[0] for words in schematic_devices]
+    for written, drawn in zip(devices, schematic_devices):
+        model = next(word for word in drawn if word in rc.TERMINALS)
+        count = len(rc.TERMINALS[model])
+        assert [netlist_rc.net_of(node) for node in written[1:1 + count]] == drawn[1:1 + count], drawn[0]
+    # a C_A block's plates face each other over 4 x 3474 um2; what is left between RFP and XAP is
+    # the wiring's, a few fF, not the hundreds of fF that the plates would give as wiring
+    _, capacitors, _ = netlist_rc.read_netlist(spice)
+    assert 0 < netlist_rc.capacitance(capacitors, "RFP", "XAP") < 30e-15
+    assert netlist_rc.capacitance(capacitors, "RFP", "XAP") == pytest.approx(
+        netlist_rc.capacitance(capacitors, "RFN", "XAN"), rel=0.05)
+
+
+def with_names(wire_layouts, tmp_path, names):
+    gds = wire_copy(wire_layouts, tmp_path)
+    record = {"cell": gds.stem, "ports": [], "intent": {"schematic_names": names}}
+    gds.with_suffix(".json").write_text(json.dumps(record))
+    return gds
+
+
+@pytest.mark.parametrize("names, message", [({"RT": "RX", "RB": "RX"}, "two devices one name"),
+                                            (["RT"], "not a map of device names"),
+                                            ({"RT": "RX"}, "devices the schematic does not name: RX")])
+def test_a_schematic_name_map_that_cannot_serve_fails(wire_layouts, stack, tmp_path, names, message):
+    gds = with_names(wire_layouts, tmp_path, names)
+    with pytest.raises(rc.ExtractError, match=message):
+        rc.extract(gds, schematic_copy(tmp_path) / f"{gds.stem}.spice", stack, tmp_path / "out")
+
+
 def test_rerun_writes_the_same_netlist(wire_layouts, tmp_path):
     """Two runs under different string hashing write byte-equal netlists and networks."""
     gds = wire_layouts / "ts_wire_m3_l300.gds"

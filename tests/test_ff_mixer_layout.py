@@ -280,3 +280,16 @@ def test_mirror_pattern_and_outputs_must_agree(tmp_path, pattern, outputs):
 def test_a_lone_reference_is_a_diode_with_no_output(tmp_path):
     record = drawn_mirror(tmp_path, nx=1, pattern="R", degeneration=["rppd", 2.0, 12.85], reference="VB")
     assert sorted(item["net"] for item in record["ports"]) == ["GND", "VB"]
+
+
+# names for the extractor
+
+def test_every_layout_device_has_its_schematic_name():
+    names = ff_mixer.schematic_names(["T/QP1", "T/QP2", "T/QN1", "T/QN2", "RE/RA1", "RE/RC1", "RE/RF1"], "BE", "FG")
+    assert names == {"T/QP1": "TA1", "T/QP2": "TA2", "T/QN1": "TA3", "T/QN2": "TA4", "RE/RA1": "RA1",
+                     "RE/RC1": "RA2", "RE/RF1": "RB3"}
+
+
+def test_a_layout_device_with_no_rule_for_its_name_fails():
+    with pytest.raises(ValueError, match="no schematic name for the layout's T/QZ1"):
+        ff_mixer.schematic_names(["T/QZ1"], "BE", "FG")

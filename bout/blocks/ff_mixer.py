@@ -353,8 +353,42 @@ def ff_mixer(layout, sizes=Sizes()):
         "matched": _matched(quad_a, quad_b, emitter, mirror, chain_p, chain_n),
         "mirrored": {"axis_um": 0.0, "pairs": _mirrored(emitter, mirror, quad_a, quad_b)},
         "parasitic_symmetry": PARASITIC_SYMMETRY,
+        "schematic_names": schematic_names(sorted(set(devices)), chain_p, chain_n),
     }
     return Primitive(top, canvas.ports, intent)
+
+
+# layout devices whose schematic instance name is not made by a rule below
+FIXED_NAMES = {"V/QR1": "QV", "V/RR1": "RV", "RL/RA1": "RL1", "RL/RB1": "RL2", "RE/RD1": "RD1", "RE/RD2": "RD2",
+               "V/RD1": "RD3", "V/RD2": "RD4", "RL/RD1": "RD5", "RL/RD2": "RD6", "T/QR1": "QR"}
+
+
+def schematic_names(devices, chain_p, chain_n):
+    """The instance name in xschem/ff_mixer_sch.py of each layout device, for an extractor that
+    matches devices by name: A's tail units P then N are TA1 on, R_EA's units A then C are RA1 on,
+    R_EB's chains are RB1 on from XBP through the P chain and on through the N chain."""
+    tails_p = sum(1 for name in devices if name.startswith("T/QP"))
+    units_a = sum(1 for name in devices if name.startswith("RE/RA"))
+    chains = {letter: index for index, letter in enumerate(chain_p + chain_n)}
+    names = {}
+    for name in devices:
+        group, _, unit = name.rpartition("/")
+        kind, number = unit.rstrip("0123456789"), unit[len(unit.rstrip("0123456789")):]
+        if name in FIXED_NAMES:
+            names[name] = FIXED_NAMES[name]
+        elif not group:
+            names[name] = name
+        elif group in ("QA", "QB"):
+            names[name] = f"{group}{number}"
+        elif group == "T" and kind in ("QP", "QN", "QS", "QT"):
+            names[name] = {"QP": f"TA{number}", "QN": f"TA{tails_p + int(number)}", "QS": "TB1", "QT": "TB2"}[kind]
+        elif group == "RE" and kind in ("RA", "RC"):
+            names[name] = f"RA{int(number) + (units_a if kind == 'RC' else 0)}"
+        elif group == "RE" and kind[1:] in chains:
+            names[name] = f"RB{chains[kind[1:]] + 1}"
+        else:
+            raise ValueError(f"no schematic name for the layout's {name}")
+    return names
 
 
 # the differential pairs whose wiring capacitance must match, P first, with the limits of the

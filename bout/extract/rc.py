@@ -10,7 +10,7 @@ import klayout.db as db
 import klayout.pex as pex
 
 from bout import kit
-from bout.checks import CheckError, named_devices, read_layout
+from bout.checks import CheckError, named_devices, read_layout, read_record
 from bout.extract.capacitance import capacitances
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
@@ -24,7 +24,10 @@ TERMINALS = {
     "npn13G2": ("C", "B", "E", "bn"),
     "rppd": ("1", "2", "bn"),
     "rsil": ("1", "2", "bn"),
+    # the MIM capacitor's top plate (TopMetal1, through Vmim) and its bottom plate (Metal5)
+    "cap_cmim": ("1", "2"),
 }
+PLATES = {"1": "TopMetal1", "2": "Metal5"}
 RESISTORS = ("rppd", "rsil")
 SHORT_OHM = 1e-6
 VALUE_LABEL = re.compile(r"^(rppd|rsil)\s+r=([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)$")
@@ -102,10 +105,27 @@ def check_layers(layout, stack):
             raise ExtractError(f"layer {name} ({info.layer}/{info.datatype}) is not in the ITF stack")
 
 
+def schematic_names(gds):
+    """The intent's map from layout device names to the schematic's, where the record has one."""
+    if not Path(gds).with_suffix(".json").is_file():
+        return {}
+    try:
+        intent = read_record(gds)["intent"]
+    except CheckError as error:
+        raise ExtractError(str(error)) from error
+    names = intent.get("schematic_names", {}) if isinstance(intent, dict) else None
+    if not isinstance(names, dict) or not all(isinstance(key, str) and isinstance(value, str)
+                                              for key, value in names.items()):
+        raise ExtractError(f"{gds}: schematic_names is not a map of device names")
+    return names
+
+
 def device_pins(layout, top):
-    """Pin boxes (dbu, top cell) and value label of every device instance named by its property."""
+    """Pin boxes (dbu, top cell) and value label of every device instance named by its property; a
+    capacitor's plates, which its PCell draws with no pin shape, are its drawn Metal5 and TopMetal1."""
     metal1 = draw_layer(layout, "Metal1", "pin")
     metal2 = draw_layer(layout, "Metal2", "pin")
+    plates = {metal: draw_layer(layout, metal, "drawing") for metal in set(PLATES.values())}
     text = draw_layer(layout, "TEXT", "drawing")
     found = {}
     for name, cell, transform in named_devices(layout, top):
@@ -115,6 +135,9 @@ def device_pins(layout, top):
             "Metal2": [shape.bbox().transformed(transform) for shape in cell.shapes(metal2).each()
                        if not shape.is_text()],
         }
+        for metal, index in plates.items():
+            boxes[metal] = [shape.bbox().transformed(transform) for shape in cell.shapes(index).each()
+                            if not shape.is_text()]
         labels = [shape.text_string for shape in cell.shapes(text).each() if shape.is_text()]
         found[name] = {"boxes": boxes, "labels": labels, "bbox": cell.bbox().transformed(transform)}
     return found
@@ -127,6 +150,10 @@ def draw_layer(layout, name, purpose):
 def pin_candidates(model, pins):
     """Terminal names with their pin (metal, box); a resistor's two ends come unordered."""
     boxes = pins["boxes"]
+    if model == "cap_cmim":
+        if any(len(boxes.get(metal, [])) != 1 for metal in PLATES.values()):
+            raise ExtractError("a cap_cmim without one plate on each of Metal5 and TopMetal1")
+        return {terminal: (metal, boxes[metal][0]) for terminal, metal in PLATES.items()}
     if model == "npn13G2":
         if len(boxes["Metal1"]) != 2 or len(boxes["Metal2"]) != 1:
             raise ExtractError("an npn13G2 without its C and B pins on Metal1 and E on Metal2")
@@ -353,12 +380,17 @@ def extract(gds, schematic, stack, out_dir):
         pins = device_pins(layout, top)
     except CheckError as error:
         raise ExtractError(str(error)) from error
+    renamed = schematic_names(gds)
+    if renamed:
+        if len(set(renamed.values())) != len(renamed):
+            raise ExtractError("the intent's schematic_names gives two devices one name")
+        pins = {renamed.get(name, name): value for name, value in pins.items()}
     named = {device["name"] for device in devices}
     if set(pins) - named:
         raise ExtractError(f"devices the schematic does not name: {', '.join(sorted(set(pins) - named))}")
     if named - set(pins):
         raise ExtractError(f"devices of the schematic not in the layout: {', '.join(sorted(named - set(pins)))}")
-    substrates = {device["nets"]["bn"] for device in devices}
+    substrates = {device["nets"]["bn"] for device in devices if "bn" in device["nets"]}
     if len(substrates) != 1:
         raise ExtractError(f"the devices name {len(substrates)} substrate nets, not one")
     substrate = substrates.pop()
@@ -403,9 +435,17 @@ def extract(gds, schematic, stack, out_dir):
         if node["xy"] is None:
             raise ExtractError(f"a node of net {node['net']} has no place")
     for device in devices:
-        pin_node[device["name"], "bn"] = device["nets"]["bn"]
+        if "bn" in device["nets"]:
+            pin_node[device["name"], "bn"] = device["nets"]["bn"]
     nodes.setdefault(substrate, {"net": substrate, "xy": [0.0, 0.0]})
 
+    # the capacitance between a capacitor's own plates is the device's, not the wiring's: the top
+    # plate's net loses its TopMetal1 over the bottom plate, which shields it from all but that plate
+    for device in devices:
+        if device["model"] == "cap_cmim":
+            top_net = by_layout[terminals[device["name"], "1"][0].cluster_id]
+            bottom = pins[device["name"]]["boxes"][PLATES["2"]][0]
+            shapes[top_net][PLATES["1"]] = shapes[top_net][PLATES["1"]] - db.Region(bottom)
     capacitors = hang_capacitors(shapes, stack, dbu, nodes, substrate)
     return write(out_dir, cell, ports, devices, pin_node, nodes, wires, capacitors, pins, gds)
 
