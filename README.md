@@ -249,7 +249,11 @@ for the path check.
 
 The nets come from KLayout's connectivity over Metal1 to TopMetal2 and their vias, named by the
 labels and by the schematic's nets at the device pins (an npn13G2 by its C, B and E pins, a
-resistor by whichever end touches a known net). The resistance is KLayout's own
+resistor by whichever end touches a known net, a cap_cmim by its TopMetal1 and Metal5 plates).
+Devices are matched to the schematic by name; where a block's layout names its devices by group
+(`QA/Q1`), its intent's `schematic_names` maps them onto the schematic's (`QA1`), as
+`bout/blocks/ff_mixer.py` writes it. A cap_cmim's top plate takes no wiring capacitance over its
+bottom plate, which is the device's own. The resistance is KLayout's own
 `klayout.pex.RNetExtractor`, square counting, with each metal at the ITF's RPSQ and each via at
 its RPV per cut, between the labels (points) and the device pins (polygons). Nodes joined by no
 resistance are merged, so a label inside a device pin leaves no resistor. The capacitance is
