@@ -355,11 +355,14 @@ These cases were found on signoff's extraction of the drawn mixer.
        pass outside quad B, and whose R_E bands keep quad A's nodes from quad B's. Re-centring
        quad B on the drawn block follows in a later step.
      - Open. ``studies/wiring_share.py`` (``doc/studies/wiring_share.rst``) on the layout of
-       c807e2e: 13.80 dBm at tt and 13.03 dBm at slow_hot, 2.25 and 1.79 dB of cancellation against
-       1.47 and 1.12 dB before; the schematic keeps 7.70 and 5.31 dB. Quad A's emitter nodes carry
-       79.4 and 80.3 fF, not the half of the old figures that was the aim, because each node keeps
-       the collector stubs of its thirteen tail units and their bus along the 195 um tail row, which
-       its single reference unit ties to one row.
-       ``make check-symmetry`` passes with four listed misses, all from the quads' base buses and
-       the LO's entry from the left (``doc/ff_mixer.rst``, Parasitic symmetry).
+       01850ab: 14.12 dBm at tt and 13.27 dBm at slow_hot, 2.49 and 1.96 dB of cancellation against
+       1.47 and 1.12 dB on f3eb6c2 (2.25 and 1.79 dB on c807e2e); the schematic keeps 7.70 and
+       5.31 dB. Quad A's emitter nodes carry 73.6 and 74.3 fF, not the half of the old figures that
+       was the aim, because each node keeps the collector stubs of its thirteen tail units and their
+       bus along the 195 um tail row, which its single reference unit ties to one row; and the
+       study's rows with that wiring kept at one half and one third read 15.25 and 15.68 dBm at tt,
+       short of the 16.7 dBm that half the loss would give, so the rest falls to re-centring quad B
+       on the drawn block. ``make check-symmetry`` passes with four listed misses, all from the
+       quads' base buses and the LO's entry from the left (``doc/ff_mixer.rst``, Parasitic
+       symmetry).
 

@@ -60,7 +60,7 @@ Layout
 The layout (``bout/blocks/ff_mixer.py``, drawn by ``layout/ff_mixer.py``) is 336 um by 310 um,
 104 123 um2 in signoff's area figure against the 0.14 mm2 stretch row. Every active device comes from
 a primitive, and the picture above (``make picture``, ``doc/layout_png.py``) shows the drawing layers
-of the layout of commit c807e2e.
+of the layout of commit 01850ab.
 
 Every differential path is symmetric about the vertical axis, P on the left and N on the right.
 The RF pair enters at the bottom edge and reaches the two C_A blocks after 9 um, because every um of
@@ -111,10 +111,16 @@ of the mirror lies over its own units only, so quad B's two are one unit long. Q
 levels at the reference: P's units left of the axis reach the lower level and those right of it the
 upper, N's the other way round, and P crosses over on Metal3 where N jogs on Metal2, so that the two
 buses are mirror images but for the crossing. The array's bands are ordered so that no band of quad
-A's emitter or C_A nodes lies beside one of quad B's, with R_EA's emitter bands nearest the row. R_EB's
+A's emitter or C_A nodes lies beside one of quad B's, with R_EA's emitter bands nearest the row, and
+an empty band level lies between R_EA's P and N bands on both sides of the row, because each pair
+carries the RF in opposite senses. Each unit's Metal1 lane is as wide as its pitch allows (2.75 um)
+over its pad and its band and 1 um wide between them, where it passes under other nets' bands; each
+lane of R_EA carries a quarter of its side's 2.7 mA. R_EB's
 emitter bands stop at their own unit and the tap rather than running the whole row; the P chain's
-upper unit sits nearer the axis than the N chain's, which with quad B's P line drawn 1.3 um wide
+upper unit sits nearer the axis than the N chain's, which with quad B's P line drawn 1.1 um wide
 against 1.5 um balances quad B's P node, whose outer-pair emitter bus in ``hbt_quad`` is the longer.
+Where a quad A line lies beyond the end of its band, as with two R_EA units a side, it reaches in to
+the band on Metal4.
 R_EA's lower bands reach their C_A block on a 4 um Metal5 line, and
 R_EB's cross to C_B on Metal5. The LO bases leave both quads at their left end and meet on Metal2
 (BP) and Metal3 (BN) outside the rings. Ground is a TopMetal2 rail over the tail mirror's emitter bar,
@@ -151,29 +157,36 @@ tone, where the IM3 stands furthest over the bench's floor.
    * - IIP3 (dBm), tt / slow_hot
      - layout of f3eb6c2
      - layout of c807e2e
+     - layout of 01850ab
    * - as extracted
      - 12.93 / 12.29
      - 13.80 / 13.03
+     - 14.12 / 13.27
    * - every wiring capacitor removed
+     - 20.46 / 17.53
      - 20.46 / 17.53
      - 20.46 / 17.53
    * - quad A's emitter nodes' wiring removed
      - 16.11 / 14.61
      - 16.45 / 14.94
+     - 16.71 / 15.10
    * - quad A alone
      - 11.46 / 11.17
      - 11.55 / 11.24
+     - 11.63 / 11.31
    * - cancellation, both quads against quad A alone (dB)
      - 1.47 / 1.12
      - 2.25 / 1.79
+     - 2.49 / 1.96
 
 The schematic gives 20.46 and 17.53 dBm and a cancellation of 7.70 and 5.31 dB, and without its wiring
 capacitors the extracted netlist reads the same within 0.01 dB. Quad A alone loses only 1.3 dB to the
 wiring, so what the wiring takes is the cancellation, which rests on quad B's IM3 matching quad A's
 in phase and size.
 
-The layout of c807e2e wins back 0.87 dB at tt of the 7.52 dB that the wiring took, not the half that
-was the aim. Its emitter nodes carry less and matched wiring capacitance (extracted, fF):
+The layouts of c807e2e and 01850ab win back 0.87 and 1.19 dB at tt of the 7.52 dB that the wiring
+took, not the half that was the aim. Their emitter nodes carry less and matched wiring capacitance
+(extracted, fF):
 
 .. list-table::
    :header-rows: 1
@@ -181,35 +194,53 @@ was the aim. Its emitter nodes carry less and matched wiring capacitance (extrac
    * - nets
      - f3eb6c2, P / N
      - c807e2e, P / N
+     - 01850ab, P / N
    * - quad A's emitter nodes (eap, ean), total
      - 91.2 / 105.4
      - 79.4 / 80.3
+     - 73.6 / 74.3
    * - quad B's emitter nodes (ebp, ebn), total
      - 70.9 / 59.2
      - 23.1 / 22.1
+     - 21.1 / 20.2
    * - eap to ean
      - 26.1
      - 16.9
+     - 12.2
    * - quad A's to quad B's, crossed (eap-ebn / ean-ebp)
      - 1.9 / 23.7
      - 2.1 / 2.5
+     - 1.6 / 1.6
    * - C_A sheets (xap, xan), total
      - 157.8 / 166.8
      - 164.5 / 166.3
+     - 155.3 / 157.7
+   * - xap to xan
+     - 3.3
+     - 7.9
+     - 2.5
 
 Quad B's emitter buses, which ran the whole tail row beside quad A's, now lie over their own units.
+In c807e2e the C_A bands lay side by side under the R_E row, which doubled the coupling from xap to
+xan; 01850ab puts an empty level between them and between R_EA's emitter bands, and narrows the
+array's lanes where they pass under other bands.
+
 Quad A's emitter nodes cannot shrink much further in this floorplan: each keeps the collector stubs of
 its thirteen tail units and their bus along the 195 um row, and the single reference unit, which
-must sit on the units' centroid, ties them to that row. Re-centring quad B on the drawn block, rather
+must sit on the units' centroid, ties them to that row. Nor would a drawing with much less wiring on
+them win back half of the loss, which needs 16.7 dBm at tt: the study's rows that keep every wiring
+capacitor of eap and ean at one half and one third of its value read 15.25 and 15.68 dBm at tt (14.11
+and 14.42 dBm at slow_hot) on the layout of 01850ab. Re-centring quad B on the drawn block, rather
 than on the schematic, is the next step.
 
 Parasitic symmetry
 ------------------
 
 ``make check-symmetry`` holds the wiring capacitance of the mixer's differential pairs to the limits
-of the intent (``README.md``, own checks). On the layout of c807e2e every pair's totals agree and the
+of the intent (``README.md``, own checks). On the layout of 01850ab every pair's totals agree (quad B's
+emitter nodes closest to their limit, 21.08 and 20.21 fF against 1.00 fF allowed) and the
 differential couplings between the two quads' emitter pairs and to the other quad's C sheets are
--1.07, +0.55 and +0.20 fF against the 2 fF limit. Four findings stand as listed misses, each printed
+-1.09, +0.56 and +0.21 fF against the 2 fF limit. Four findings stand as listed misses, each printed
 by every run with its figure, and each fails the check if it grows:
 
 .. list-table::
@@ -220,8 +251,8 @@ by every run with its figure, and each fails the check if it grows:
      - limit (fF)
      - cause
    * - bases, P and N totals
-     - 54.86 / 52.71
-     - 1.65 apart
+     - 54.23 / 52.54
+     - 1.63 apart
      - BP carries 2.0 fF more coupling to the emitter nodes than BN
    * - quad A's emitters to the bases, same sense
      - 2.92 / 0.88
@@ -244,10 +275,9 @@ Results
 -------
 
 ``signoff run signoff/mixer.toml`` meets every binding row and every project row on the extracted
-netlist at every corner. The figures come from the run of commit f6932b6 (eight cores), and those of
-the tone bench, which changed since, from the run of commit 7f02188, whose layout is the same. The
-schematic's figures beside them come from ``signoff sim signoff/mixer.toml tone gain match dc noise
---schematic`` on the same commits, with the same benches.
+netlist at every corner. The figures come from the mixer's signoff run in the two-core ``.ci/run`` of
+commit 01850ab. The schematic's figures beside them come from ``signoff sim signoff/mixer.toml tone
+gain match dc noise --schematic`` on commit 4ff04e1, whose schematic and benches are those of 01850ab.
 
 .. list-table::
    :header-rows: 1
@@ -261,33 +291,33 @@ schematic's figures beside them come from ``signoff sim signoff/mixer.toml tone 
      - 5.68 to 5.99
      - 0.00
    * - gain 2.4 GHz (dB) (at least 8)
-     - 11.33 to 13.64
+     - 11.26 to 13.59
      - 11.33 to 13.65
-     - 0.00
+     - -0.07
    * - flatness (dB) (at most 3)
-     - 0.15 to 0.18
-     - 0.003 to 0.03
-     - +0.15
+     - 0.002 to 0.027
+     - 0.003 to 0.032
+     - -0.005
    * - IIP3 (dBm) (at least 5)
-     - 12.11 to 13.61
+     - 13.26 to 14.80
      - 14.48 to 18.30, each a bound
-     - -2.4 against the bound
+     - -1.2 against the bound
    * - return loss 2.4 GHz (dB) (at least 10)
-     - 16.89 to 18.04
+     - 17.38 to 18.63
      - 23.33 to 29.39
-     - -6.4
+     - -6.0
    * - return loss 5.8 GHz (dB) (at least 10)
-     - 12.03 to 12.99
+     - 12.54 to 13.57
      - 23.92 to 34.43
-     - -11.9
+     - -11.4
    * - yield over 40 samples (at least 0.8)
      - 1.0
      - 1.0
      -
    * - level spread (dB) (at most 1)
-     - 0.01 to 0.03
+     - 0.024 to 0.049
      - 0.00, both levels bounds
-     - +0.03
+     - +0.05
    * - IREF pin (V) (at most 1.0)
      - 0.77 to 0.87
      - 0.77 to 0.87
@@ -297,32 +327,42 @@ schematic's figures beside them come from ``signoff sim signoff/mixer.toml tone 
      - 0.274 to 0.328
      - 0.00
    * - switch V_BC (V) (at most 0.6)
-     - 0.080 to 0.125
-     - 0.080 to 0.124
+     - 0.077 to 0.122
+     - 0.078 to 0.123
      - 0.00
    * - device V_CE (V) (at most 1.4)
-     - 0.89 to 0.96
-     - 0.89 to 0.94
+     - 0.90 to 0.96
+     - 0.89 to 0.95
      - +0.01
+
+The stretch rows of the same run: the 40 samples' IIP3 is 11.13 dBm at least (seed 34), 13.66 dBm on
+average and 9.42 dBm at the mean less three sigma (15.51, 17.94 and 13.65 dBm on the schematic, most
+of its samples bounds); IIP2 is 36.48 dBm at least (seed 29), under the 40 dBm stretch row in three
+samples, as on the schematic (39.33 dBm at least, three under 40); the DSB noise figure is 15.61 dB
+at tt (14.88 dB on the schematic); and the layout's bounding box is 104 123 um2 against the 0.14 mm2
+row. The IIP3 stretch and IIP2 rows are printed as missed where they miss and gate nothing.
+
+Against the layout of f6932b6, whose figures this table held before, the rework of c807e2e and
+01850ab moved the extracted IIP3 from 12.11 to 13.61 dBm up to 13.26 to 14.80 dBm, and the worst
+return loss at 5.8 GHz from 12.03 to 12.54 dB.
 
 On the schematic every corner's IIP3 is a bound, because the schematic's null puts the IM3 at
 -37 and -40 dBm within 20 dB of the bench's floor at reltol = 1e-5 (15 dB over it at tt, and 7 dB under it at
 fast_cold); the measured values lay 17.4 to 22.9 dBm with the former bench, whose floor did not see the
-solver's error. Of the mismatch samples 32 of 40 are bounds on the schematic and one (seed 38, at
-19.7 dBm) on the extracted netlist.
+solver's error. Of the mismatch samples 32 of 40 are bounds on the schematic and none on the extracted
+netlist.
 
-The wiring moves the DC rows by 10 mV at most and the gain by under 0.02 dB. It costs return loss,
-because the RF input now carries about 165 fF per side to GND, the C_A sheet being a short at RF
-(1.4 ohm at 5.8 GHz): 28 fF on each RF pin, 122 fF on the C_A block's Metal5 sheet and 15 fF on C_B's,
-in the extracted netlist. The worst return loss at 5.8 GHz falls from 23.9 to 12.0 dB, 2.0 dB over
-the row. A first drawing with the RF pair run 118 um up the channel between the C_A blocks put 59 fF
+The wiring moves the DC rows by 10 mV at most and the gain by under 0.1 dB. It costs return loss,
+because the RF input carries about 170 fF per side to GND, the C_A sheet being a short at RF
+(1.4 ohm at 5.8 GHz): 29 to 30 fF on each RF pin, 124 fF on the C_A block's Metal5 sheet and 17 to
+21 fF on C_B's, in the extracted netlist of 01850ab. The worst return loss at 5.8 GHz falls from 23.9
+to 12.5 dB, 2.5 dB over the row. In c807e2e, whose C_A bands lay side by side under the R_E row with
+7.9 fF between xap and xan, it was 11.9 dB in the signoff run of 8087df9; the empty band level and the
+narrow lanes of 01850ab brought that coupling to 2.5 fF. A first drawing with the RF pair run 118 um up the channel between the C_A blocks put 59 fF
 on each pin and gave 10.9 dB, so the pair now ends after 9 um.
 
-The wiring also costs the cancellation. At tt the extracted block reads 12.9 dBm, and quad A alone
-(B's RF path replaced by its impedance) read 13.4 dBm on the schematic with Nx 10, 2 and 1 tails in
-the quad-polarity study (stage ``cuts``, two tones at -25 and -22 dBm). The extracted block therefore
-seems to keep little of the schematic's feedforward gain in IIP3, but the cut has not been run on the
-extracted netlist, and how the parasitics move quad B's IM3 against quad A's is not yet measured.
+The wiring also costs the cancellation, which Wiring and the cancellation measures on the extracted
+netlist: 2.49 dB at tt against 7.70 dB on the schematic.
 
 Mismatch
 --------
@@ -335,19 +375,19 @@ distribution of the same runs.
    :header-rows: 1
 
    * - 40 samples at tt
-     - extracted (7f02188)
-     - schematic (7f02188)
+     - extracted (01850ab)
+     - schematic (4ff04e1)
      - schematic with Nx 10, 2 and 1 tails (5c6f502)
    * - least IIP3 (dBm)
-     - 9.71 (seed 10)
+     - 11.13 (seed 34)
      - 15.51 (seed 14), a bound
      - 12.90 (seed 30)
    * - mean IIP3 (dBm)
-     - 13.32
+     - 13.66
      - 17.94
      - 18.86
    * - mean less three sigma (dBm)
-     - 7.15
+     - 9.42
      - 13.65
      - 11.43
    * - yield (IIP3 of 0 dBm or more)
@@ -355,7 +395,7 @@ distribution of the same runs.
      - 1.0
      - 1.0
    * - least IIP2 (dBm), stretch row at least 40
-     - 36.04, four samples under 40
+     - 36.48, three samples under 40
      - 39.33, three under 40
      - 36.3, five under 40
 
@@ -374,14 +414,14 @@ step, tried to halve the samples' CPU time, read up to 16.8 dB low on the schema
 low on two extracted samples (seeds 30 and 1), so the samples keep 2.5 ps. The study ran with the
 bench's former 200 ns window and reltol of 1e-4 and has not been rerun on the extracted netlist. The
 bench's present floor, the bins of fifth order and above, does see such an error, and on the
-extracted netlist the long form reads seed 10, the least sample, within 0.02 dB of IM3 of the bench
+extracted netlist of 7f02188 the long form reads seed 10, that run's least sample, within 0.02 dB of IM3 of the bench
 (``doc/studies/tone_long_form.rst``).
 
 Noise
 -----
 
-The noise bench (``doc/mixer_noise.rst``) gives a DSB noise figure of 15.76 dB at tt on the extracted
-netlist and 14.88 dB on the schematic, under the 18 dB stretch row. ``studies/noise_contributors.py``
+The noise bench (``doc/mixer_noise.rst``) gives a DSB noise figure of 15.61 dB at tt on the extracted
+netlist of 01850ab (two-core ``.ci/run``) and 14.88 dB on the schematic, under the 18 dB stretch row. ``studies/noise_contributors.py``
 (``doc/studies/noise_contributors.rst``, on the schematic with Nx 10, 2 and 1 tails) put 74 % of the
 IF output noise on the tail devices, 18 % on quad A, 9 % on R_E and about 3 % each on the loads, the
 source and quad B.
@@ -532,16 +572,16 @@ layout faults patch the generator alone.
    * - ``degeneration_doubled``
      - R_EA of two units per side in place of four
      - IIP3
-     - 9.20 to 10.36 dBm, not caught (listed miss; 8.64 to 9.84 dBm on the schematic with the
+     - 9.00 to 10.27 dBm, not caught (listed miss; 8.64 to 9.84 dBm on the schematic with the
        former tone bench)
    * - ``degeneration_doubled_gain``
      - the same patch
      - gain
-     - 6.16 to 8.07 dB, caught at four corners
+     - 6.05 to 7.99 dB, caught at every corner
    * - ``bias_ratio_swapped``
      - the tails of quads A and B trade collectors
      - IIP3
-     - -9.96 to -8.81 dBm, caught at every corner
+     - -9.94 to -8.87 dBm, caught at every corner
    * - ``collector_emitter_short``
      - a Metal1 strap from quad A's IFP plate onto the emitter of QA/Q1
      - lvs
@@ -553,10 +593,16 @@ layout faults patch the generator alone.
    * - ``rppd_contact_spacing``
      - a contact 0.15 um from the SalBlock of R_EA's first unit
      - drc
-     - caught by Sal.e and Rppd.c
+     - caught by Sal.e
 
-The IIP3 figures come from the planted runs of ``signoff run signoff/mixer.toml`` of commit 7f02188,
-which take the lower tone level alone, and the others from those of f6932b6. Doubling R_EA lowers
+The figures come from the planted runs of the two-core ``.ci/run`` of commit 01850ab, whose IIP3
+runs take the lower tone level alone. The signoff run of commit 8087df9 (layout of c807e2e) failed
+two of these: the bias-swap patch no longer applied to the generator, and with two R_EA units a side
+the R_E row ended inside quad A's emitter lines, which then missed their bands, so the planted
+layout left R_EA's units floating and the gain bench found no operating point at two corners. In
+01850ab the lines reach in to a short row (a test draws the block with two and four units a side
+and finds R_EA on quad A's emitter nodes), the patch is remade, and signoff extracts both planted
+layouts clean against their schematics. Doubling R_EA lowers
 IIP3 by about 3 dB on the extracted layout (12 dB on the schematic) and
 leaves it over the +5 dBm row, so the degeneration fault cannot fail this design on IIP3. It stands in
 ``signoff/pending`` and the design is not changed to catch it. The same patch costs about 5 dB of gain

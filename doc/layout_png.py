@@ -3,7 +3,6 @@
 import os
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))

@@ -503,9 +503,11 @@ def findings(store):
     upper = store["runs"][0]["levels"][0]
     lines = []
     for corner in store["corners"]:
-        figures = {row.name: runs[(row.name, corner)]["levels"][0] for row in ROWS}
+        # a tag run before a row was added has no figure for it
+        figures = {row.name: runs[(row.name, corner)]["levels"][0] for row in ROWS if (row.name, corner) in runs}
         base = figures["as_extracted"]["iip3"]
-        moves = {row.name: figures[row.name]["iip3"] - base for row in ROWS if row.every or row.nets}
+        moves = {row.name: figures[row.name]["iip3"] - base for row in ROWS
+                 if (row.every or row.nets) and not row.scale and row.name in figures}
         single = {name: move for name, move in moves.items() if name != "no_wiring"}
         largest = max(single, key=single.get)
         bounds = [labels[name] for name in moves if figures[name]["bound"]]
@@ -514,6 +516,11 @@ def findings(store):
                      f" groups, {labels[largest]} move it furthest ({single[largest]:+.2f} dB), and the single groups'"
                      f" moves add up to {sum(single.values()):+.2f} dB, counting twice the lines that two groups share"
                      + (f"; {', '.join(bounds)} read a bound." if bounds else "."))
+        scaled = [row for row in ROWS if row.scale and row.name in figures]
+        if scaled:
+            lines[-1] += (" With quad A's emitter-node wiring kept at "
+                          + " and ".join(f"{row.scale:.2f}" for row in scaled) + " of its value it reads "
+                          + " and ".join(f"{figures[row.name]['iip3']:.2f}" for row in scaled) + " dBm.")
         found = depths(store, corner)
         extracted, schematic = found["extracted"][upper["name"]], found["schematic"][upper["name"]]
         against = (f"against quad {extracted[1]} alone" if extracted[1] == schematic[1] else
