@@ -53,7 +53,7 @@ build/extract/%.spice: build/gds/%.gds xschem/%.sch $(SOURCES)
 
 # the cells whose intent names paths
 PATH_CELLS := ts_hbt_quad_nx1 ts_hbt_quad_nx4 ts_degenerated_pair_re100 ts_degenerated_pair_re200 \
-	ts_wire_m1_l100 ts_wire_m3_l300
+	ts_wire_m1_l100 ts_wire_m3_l300 ff_mixer
 check-paths: $(PATH_CELLS:%=build/extract/%.spice)
 	$(PYTHON) -m bout.checks.paths $(PATH_CELLS:%=build/gds/%.gds)
 

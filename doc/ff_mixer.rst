@@ -271,6 +271,86 @@ by every run with its figure, and each fails the check if it grows:
 All four come from the quads' base buses and the LO's entry at the left edge. They stay until the
 quad draws its bases alike on both sides of its emitter buses and the LO reaches the quads on the axis.
 
+Path resistance
+---------------
+
+Signoff's extraction carries no wire resistance, so none of the figures above sees it. The own
+extractor (``bout.extract.rc``) now reads the mixer: its cap_cmim by their plates, and its devices by
+the intent's map from the layout's names to the schematic's. ``make check-paths`` runs on its network
+of the layout of 01850ab (``build/extract/ff_mixer.json``) with the paths of the intent (ohm, P / N):
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - paths
+     - P
+     - N
+     - spread
+   * - RF pin to its C_A and C_B plates
+     - RFP to CA1, RFN to CA5; RFP to CB1, RFN to CB2
+     - 4.44; 4.53
+     - 4.46; 4.56
+     - 0.58 %; 0.56 %
+   * - C_A plate through R_EA (41.15) to quad A's emitters
+     - CA1 to QA1 and QA2; CA5 to QA3 and QA4
+     - 53.17, 53.66
+     - 56.66, 55.08
+     - 6.56 %, listed miss
+   * - C_B plate through R_EB (329.22) to quad B's emitters
+     - CB1 to QB1 and QB2; CB2 to QB3 and QB4
+     - 348.06, 347.95
+     - 352.41, 352.78
+     - 1.39 %, listed miss
+   * - LO pin to its C_L plate
+     - LOP to CL1, LON to CL2
+     - 12.46
+     - 12.46
+     - 0.00 %
+   * - C_L to quad A's bases, outer and inner pair
+     - CL1 to QA1 and QA4; CL2 to QA2 and QA3
+     - 4.82, 7.36
+     - 11.82, 8.25
+     - 145 %, 12.0 %, listed misses
+   * - C_L to quad B's bases, outer and inner pair
+     - CL1 to QB1 and QB4; CL2 to QB2 and QB3
+     - 9.82, 8.35
+     - 7.94, 9.86
+     - 23.7 %, 18.2 %, listed misses
+   * - collectors to the IF pins, quad A outer and inner pair
+     - QA1 and QA3 to IFP; QA2 and QA4 to IFN
+     - 10.15, 9.81
+     - 10.21, 9.88
+     - 0.66 %, 0.68 %
+   * - A's outermost and innermost tails to the quad
+     - TA1 and TA13 to QA1; TA26 and TA14 to QA3
+     - 20.98, 30.50
+     - 24.50, 29.60
+     - 16.8 %, 3.0 %, listed misses
+   * - B's tails to the quad
+     - TB1 to QB1; TB2 to QB3
+     - 13.74
+     - 12.94
+     - 6.2 %, listed miss
+   * - A's outermost tail emitters to the reference's
+     - TA1, TA26 to QR
+     - 2.71
+     - 2.72
+     - 0.34 %
+
+Quad B's collectors reach the IF pins within 0.44 %. Nine groups spread over the 1 % limit and stand as
+listed misses with their figures in the intent, each failing the check if it grows. The R_E groups
+come from the quad's row, which maps each emitter node onto itself (P the outer pair, N the inner),
+the base groups from the LO's entry at the left edge, and the tail groups lie in a current source's
+collector lead, where the resistance sets only the headroom.
+
+Two findings matter for the design. The wiring between a C_A plate and quad A's emitters adds 12.0 to
+15.5 ohm to R_EA's 41.15 ohm, 29 to 38 %, and 19 to 24 ohm to R_EB's 329 ohm, 6 to 7 %; the
+cancellation was sized on the schematic's R_EA and R_EB alone. And the outermost tail units' emitters
+sit 2.7 ohm of ground wiring from the reference's; what that moves their current by depends on the
+currents in the ground rail, which has not been computed. These are figures of the own extractor, whose resistance near wide via stacks is not yet checked
+against a second method; the own netlist with them is not yet signed off.
+
 Results
 -------
 

@@ -284,3 +284,82 @@ def test_runs_as_a_module(tmp_path):
 def test_malformed_paths_fail(entries, message):
     with pytest.raises(CheckError, match=message):
         paths.path_report(two_units(100.0, 100.0)[0], entries)
+
+
+# a mixer-shaped case: each RF pin through its coupling capacitor's plate, four parallel R_EA units
+# and a wire to its quad's emitter pair
+
+def mixer_shaped(n_wire_ohm):
+    network = build_network(
+        wires=[("RFP", "RFP__CA1_1", 2.0), ("RFN", "RFN__CA5_1", 2.0),
+               ("XAP", "XAP__RA1_1", 1.0), ("XAN", "XAN__RA5_1", 1.0),
+               ("EAP__RA1_2", "EAP", 10.0), ("EAN__RA5_2", "EAN", n_wire_ohm)],
+        resistors=[(f"RA{index}", "XAP__RA1_1", "EAP__RA1_2", 164.6) for index in range(1, 5)]
+        + [(f"RA{index}", "XAN__RA5_1", "EAN__RA5_2", 164.6) for index in range(5, 9)],
+        npns=[("QA1", "IFP", "BP", "EAP"), ("QA3", "IFP", "BN", "EAN")],
+        ports=("RFP", "RFN", "XAP", "XAN", "SUB"))
+    for name, plus, minus in (("CA1", "RFP__CA1_1", "XAP"), ("CA5", "RFN__CA5_1", "XAN")):
+        network["devices"].append({"name": name, "model": "cap_cmim", "terminals": {"1": plus, "2": minus}})
+    entries = [path("r_ea_1", "CA1.2", "QA1.E", "r_ea"), path("r_ea_2", "CA5.2", "QA3.E", "r_ea"),
+               path("rf_1", "RFP", "CA1.1", "rf"), path("rf_2", "RFN", "CA5.1", "rf")]
+    return network, entries
+
+
+# P's path is 1 + 164.6 / 4 + 10 = 52.15 ohm; N's wire is set for a spread of 0.99 % and 1.01 %
+@pytest.mark.parametrize("spread, found_lines", [(0.0099, 0), (0.0101, 1)])
+def test_mixer_shaped_paths_on_either_side_of_the_limit(spread, found_lines):
+    p_total = 1.0 + 164.6 / 4 + 10.0
+    network, entries = mixer_shaped(10.0 + spread * p_total)
+    results = {item["name"]: item for item in paths.measure_paths(network, entries)}
+    assert results["r_ea_1"]["total"] == pytest.approx(p_total, rel=1e-9)
+    assert results["r_ea_1"]["devices"] == pytest.approx(164.6 / 4, rel=1e-9)
+    _, found = paths.path_report(network, entries)
+    assert len(found) == found_lines
+    if found_lines:
+        assert "group r_ea spreads 1.010 %" in found[0]
+
+
+def test_a_path_does_not_pass_through_a_capacitor():
+    network, _ = mixer_shaped(10.0)
+    with pytest.raises(CheckError, match="no connection"):
+        paths.path_report(network, [path("through", "RFP", "QA1.E")])
+
+
+# listed misses
+
+def miss(group="r_ea", spread=0.05, reason="the quad's row"):
+    return {"group": group, "spread": spread, "reason": reason}
+
+
+def test_listed_miss_within_its_figure_is_printed_not_found():
+    network, entries = mixer_shaped(12.0)
+    lines, found = paths.path_report(network, entries, [miss(spread=0.0384)])
+    assert found == []
+    assert any(line.startswith(f"{CELL}: listed miss: group r_ea spreads 3.835 %") and
+               line.endswith("; the quad's row") for line in lines)
+
+
+def test_listed_miss_that_grows_past_its_figure_is_found():
+    network, entries = mixer_shaped(12.0)
+    _, found = paths.path_report(network, entries, [miss(spread=0.0380)])
+    assert len(found) == 1 and "more than the listed miss's 3.800 %" in found[0]
+
+
+def test_listed_miss_whose_group_keeps_the_limit_is_found():
+    network, entries = mixer_shaped(10.0)
+    _, found = paths.path_report(network, entries, [miss()])
+    assert len(found) == 1 and "take it off the list" in found[0]
+
+
+@pytest.mark.parametrize("misses, message", [
+    ([miss(group="nokit")], "names group nokit"),
+    ([miss(), miss()], "a second time"),
+    ([miss(spread=0.01)], "which the limit allows"),
+    ([miss(reason="")], "reason of path_misses"),
+    ({"r_ea": 0.05}, "not a list"),
+    ([{"group": "r_ea", "spread": 0.05}], "reason"),
+])
+def test_malformed_misses_fail(misses, message):
+    network, entries = mixer_shaped(12.0)
+    with pytest.raises(CheckError, match=message):
+        paths.path_report(network, entries, misses)

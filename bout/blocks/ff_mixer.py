@@ -354,8 +354,60 @@ def ff_mixer(layout, sizes=Sizes()):
         "mirrored": {"axis_um": 0.0, "pairs": _mirrored(emitter, mirror, quad_a, quad_b)},
         "parasitic_symmetry": PARASITIC_SYMMETRY,
         "schematic_names": schematic_names(sorted(set(devices)), chain_p, chain_n),
+        "paths": PATHS,
+        "path_misses": PATH_MISSES,
     }
     return Primitive(top, canvas.ports, intent)
+
+
+# the paths of the path check through the own extraction's network, by schematic names, P before N in
+# each group, and each group a pair of mirror images where the layout has one; a capacitor's plates are
+# ends, because no path passes through it. The emitter nodes have no mirror image (the quad's row maps
+# each onto itself), so each R_E group holds both devices of each node.
+def _paths(group, pairs):
+    return [{"name": f"{group}_{index}", "from": start, "to": end, "group": group}
+            for index, (start, end) in enumerate(pairs, start=1)]
+
+
+PATHS = (
+    _paths("rf_a", [("RFP", "CA1.1"), ("RFN", "CA5.1")])
+    + _paths("rf_b", [("RFP", "CB1.1"), ("RFN", "CB2.1")])
+    + _paths("r_ea", [("CA1.2", "QA1.E"), ("CA1.2", "QA2.E"), ("CA5.2", "QA3.E"), ("CA5.2", "QA4.E")])
+    + _paths("r_eb", [("CB1.2", "QB1.E"), ("CB1.2", "QB2.E"), ("CB2.2", "QB3.E"), ("CB2.2", "QB4.E")])
+    + _paths("tail_a_outer", [("TA1.C", "QA1.E"), ("TA26.C", "QA3.E")])
+    + _paths("tail_a_inner", [("TA13.C", "QA1.E"), ("TA14.C", "QA3.E")])
+    + _paths("tail_b", [("TB1.C", "QB1.E"), ("TB2.C", "QB3.E")])
+    + _paths("tail_ground", [("TA1.E", "QR.E"), ("TA26.E", "QR.E")])
+    + _paths("lo", [("LOP", "CL1.1"), ("LON", "CL2.1")])
+    + _paths("bases_a_outer", [("CL1.2", "QA1.B"), ("CL2.2", "QA2.B")])
+    + _paths("bases_a_inner", [("CL1.2", "QA4.B"), ("CL2.2", "QA3.B")])
+    + _paths("bases_b_outer", [("CL1.2", "QB1.B"), ("CL2.2", "QB2.B")])
+    + _paths("bases_b_inner", [("CL1.2", "QB4.B"), ("CL2.2", "QB3.B")])
+    + _paths("if_a_outer", [("QA1.C", "IFP"), ("QA2.C", "IFN")])
+    + _paths("if_a_inner", [("QA3.C", "IFP"), ("QA4.C", "IFN")])
+    + _paths("if_b_outer", [("QB2.C", "IFP"), ("QB1.C", "IFN")])
+    + _paths("if_b_inner", [("QB4.C", "IFP"), ("QB3.C", "IFN")])
+)
+
+# the groups that spread over the path check's 1 %, each with its figure on the layout of 01850ab and
+# the reason as far as the layout shows it; each fails the check if it grows
+_QUAD_ROW = ("in hbt_quad's row Q1 Q3 Q4 Q2 the axis maps each emitter node onto itself, P being the outer "
+             "pair and N the inner, so the two nodes' emitter buses, taps and lines are not mirror images")
+_LO_LEFT = ("the LO enters at the left edge, BP on Metal2 and BN on Metal3 to both quads' left ends, and "
+            "hbt_quad's base buses are not mirror images")
+_TAIL = ("a tail's collector lead, in which the resistance sets only the headroom: the tail buses are mirror "
+         "images but for the crossing, and P's path ends on the quad's outer pair, N's on its inner")
+PATH_MISSES = [
+    {"group": "r_ea", "spread": 0.06564, "reason": _QUAD_ROW},
+    {"group": "r_eb", "spread": 0.01391, "reason": _QUAD_ROW},
+    {"group": "tail_a_outer", "spread": 0.16768, "reason": _TAIL},
+    {"group": "tail_a_inner", "spread": 0.03027, "reason": _TAIL},
+    {"group": "tail_b", "spread": 0.06169, "reason": _TAIL},
+    {"group": "bases_a_outer", "spread": 1.45148, "reason": _LO_LEFT},
+    {"group": "bases_a_inner", "spread": 0.12027, "reason": _LO_LEFT},
+    {"group": "bases_b_outer", "spread": 0.23707, "reason": _LO_LEFT},
+    {"group": "bases_b_inner", "spread": 0.18157, "reason": _LO_LEFT},
+]
 
 
 # layout devices whose schematic instance name is not made by a rule below

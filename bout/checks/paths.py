@@ -1,4 +1,10 @@
-"""Path resistance check: every path of the intent through the extracted network, matched within its group."""
+"""Path resistance check: every path of the intent through the extracted network, matched within its group.
+
+The intent's path_misses, where it has them, each excuse one group known to spread over the limit:
+{"group": NAME, "spread": FRACTION, "reason": TEXT}. Such a group is printed as a listed miss while its
+spread is at most the listed one and fails once it grows past it; a listed miss whose group keeps the
+limit, or that names no group, fails too, so that the list is kept true.
+"""
 
 import argparse
 import functools
@@ -15,7 +21,11 @@ TERMINALS = {
     "npn13G2": ("C", "B", "E"),
     "rppd": ("1", "2"),
     "rsil": ("1", "2"),
+    # a capacitor opens a path: its plates are ends, never a way through
+    "cap_cmim": ("1", "2"),
 }
+# models with no substrate terminal
+NO_SUBSTRATE = ("cap_cmim",)
 RESISTORS = ("rppd", "rsil")
 SUBSTRATE = "bn"
 NETWORK_KEYS = ("cell", "ports", "nodes", "wires", "devices", "capacitors")
@@ -118,7 +128,7 @@ def check_network(raw):
         if model not in TERMINALS:
             raise CheckError(f"{what} has model {model!r}, not one of {', '.join(TERMINALS)}")
         terminals = device["terminals"]
-        expected = set(TERMINALS[model]) | {SUBSTRATE}
+        expected = set(TERMINALS[model]) | (set() if model in NO_SUBSTRATE else {SUBSTRATE})
         if not isinstance(terminals, dict) or set(terminals) != expected:
             names = sorted(terminals) if isinstance(terminals, dict) else terminals
             raise CheckError(f"{what} ({model}) has terminals {names}, not {sorted(expected)}")
@@ -293,11 +303,32 @@ def group_spreads(results):
     return spreads
 
 
-def path_report(network, paths):
+def check_misses(misses, paths):
+    if not isinstance(misses, list):
+        raise CheckError("path_misses of the intent is not a list")
+    groups = {path["group"] for path in paths}
+    listed = {}
+    for index, miss in enumerate(misses):
+        what = f"path_misses[{index}]"
+        require_object(miss, ("group", "spread", "reason"), what)
+        group = _text(miss["group"], f"group of {what}")
+        if group not in groups:
+            raise CheckError(f"{what} names group {group}, which no path of the intent is in")
+        if group in listed:
+            raise CheckError(f"{what} lists group {group} a second time")
+        if _number(miss["spread"], f"spread of {what}") <= SPREAD_LIMIT:
+            raise CheckError(f"{what} lists a spread of {miss['spread']}, which the limit allows")
+        _text(miss["reason"], f"reason of {what}")
+        listed[group] = miss
+    return listed
+
+
+def path_report(network, paths, misses=None):
     """Report lines and finding lines for the paths (intent entries) through network (the JSON as read)."""
     network = check_network(network)
     cell = network["cell"]
-    results = measure_paths(network, check_paths(paths))
+    listed = check_misses([] if misses is None else misses, check_paths(paths))
+    results = measure_paths(network, paths)
     lines, findings = [], []
     for result in results:
         if result["devices"] > 0:
@@ -315,10 +346,22 @@ def path_report(network, paths):
         largest, least, spread = entry["largest"], entry["least"], entry["spread"]
         lines.append(f"{cell}: group {group}: {len(members)} paths, spread {spread * 100:.3f} % "
                      f"(limit {SPREAD_LIMIT * 100:g} %)")
-        if spread > SPREAD_LIMIT + SPREAD_SLACK:
-            findings.append(f"{cell}: group {group} spreads {spread * 100:.3f} %, over "
-                            f"{SPREAD_LIMIT * 100:g} %: {largest['name']} {largest['total']:.4f} ohm "
-                            f"against {least['name']} {least['total']:.4f} ohm")
+        over = (f"{cell}: group {group} spreads {spread * 100:.3f} %, over {SPREAD_LIMIT * 100:g} %: "
+                f"{largest['name']} {largest['total']:.4f} ohm against {least['name']} {least['total']:.4f} ohm")
+        miss = listed.get(group)
+        if spread <= SPREAD_LIMIT + SPREAD_SLACK:
+            if miss is not None:
+                findings.append(f"{cell}: group {group} is listed as a miss of {miss['spread'] * 100:.3f} % but "
+                                f"spreads {spread * 100:.3f} %, within the limit: take it off the list")
+        elif miss is None:
+            findings.append(over)
+        elif spread <= miss["spread"] * (1 + SPREAD_SLACK) + SPREAD_SLACK:
+            lines.append(f"{cell}: listed miss: {over[len(cell) + 2:]}; {miss['reason']}")
+        else:
+            findings.append(f"{over}, more than the listed miss's {miss['spread'] * 100:.3f} %")
+    for group in listed:
+        if len(group_spreads(results)[group]["paths"]) == 1:
+            findings.append(f"{cell}: group {group} is listed as a miss but has one path")
     return lines, findings
 
 
@@ -332,7 +375,8 @@ def findings(gds, network_dir=None, echo=print):
     if network["cell"] != top.name:
         raise CheckError(f"{gds}: the network is of cell {network['cell']}, the layout of {top.name}")
     try:
-        lines, found = path_report(network, read_paths(record["intent"]))
+        intent = record["intent"]
+        lines, found = path_report(network, read_paths(intent), intent.get("path_misses", []))
     except CheckError as error:
         raise CheckError(f"{gds}: {error}") from error
     for line in lines:

@@ -216,7 +216,13 @@ fails.
 on the own extraction's network (`build/extract/CELL.json`), wiring and resistor units together,
 by nodal analysis. Paths of one group must agree within 1 %, and each path's wiring is printed as a
 share of its resistor units, which the hand analysis folds into R_E. It runs on both quads, both
-degenerated pairs and both plain wires.
+degenerated pairs, both plain wires and the mixer. The mixer's paths (its intent's `paths`) run from
+each RF pin to its coupling capacitors' plates, from each C sheet through R_EA or R_EB to each quad
+device's emitter, from tail units to the emitters, from each LO pin to C_L and from C_L to the switch
+bases, and from the collectors to the IF pins; a capacitor opens a path, so no path runs through one.
+A group that the intent lists in `path_misses`, with its spread and reason, is printed as a listed miss
+and does not fail while its spread stays at or under that figure; a listed miss whose group keeps the
+limit fails, so the list stays true. The mixer's nine listed misses are in `doc/ff_mixer.rst`.
 
 | cell | path | total (ohm) | wiring (ohm) |
 |---|---|---|---|
