@@ -367,12 +367,13 @@ These cases were found on signoff's extraction of the drawn mixer.
        symmetry).
    * - L2
      - The wiring's resistance is in series with R_E, and signoff's extraction holds none of it. The
-       own extractor's network of the layout of 01850ab puts 12.0 to 15.5 ohm of wiring between a C_A
+       own extractor's network of the layout of 01850ab put 12.0 to 15.5 ohm of wiring between a C_A
        plate and quad A's emitters, 29 to 38 % of R_EA's 41.15 ohm, with quad A's N node 6.56 % over
-       its P node, and 19 to 24 ohm on R_EB's 329 ohm paths (1.39 % apart).
+       its P node, and 19 to 24 ohm on R_EB's 329 ohm paths (1.39 % apart). With quad A's buses
+       tapped at their centres, R_EA's paths carry 12.1 to 12.4 ohm of wiring, within 0.53 %.
      - high
-     - ``make check-paths`` on the mixer, whose R_E, base and tail groups over 1 % stand as listed
-       misses with their figures; the mixer signed off on the own R/C netlist, and the wiring folded
+     - ``make check-paths`` on the mixer, whose R_EB, base and tail groups over 1 % stand as listed
+       misses with their figures; quad A's emitter buses tapped at their centres; the mixer signed off on the own R/C netlist, and the wiring folded
        into the hand analysis's R_E, in a later step.
      - Open. ``doc/ff_mixer.rst``, Path resistance.
 

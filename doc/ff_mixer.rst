@@ -277,7 +277,8 @@ Path resistance
 Signoff's extraction carries no wire resistance, so none of the figures above sees it. The own
 extractor (``bout.extract.rc``) now reads the mixer: its cap_cmim by their plates, and its devices by
 the intent's map from the layout's names to the schematic's. ``make check-paths`` runs on its network
-of the layout of 01850ab (``build/extract/ff_mixer.json``) with the paths of the intent (ohm, P / N):
+of the layout with quad A's taps at its buses' centres (``build/extract/ff_mixer.json``) with the paths of
+the intent (ohm, P / N):
 
 .. list-table::
    :header-rows: 1
@@ -294,9 +295,9 @@ of the layout of 01850ab (``build/extract/ff_mixer.json``) with the paths of the
      - 0.58 %; 0.56 %
    * - C_A plate through R_EA (41.15) to quad A's emitters
      - CA1 to QA1 and QA2; CA5 to QA3 and QA4
-     - 53.17, 53.66
-     - 56.66, 55.08
-     - 6.56 %, listed miss
+     - 53.31, 53.31
+     - 53.58, 53.30
+     - 0.53 %
    * - C_B plate through R_EB (329.22) to quad B's emitters
      - CB1 to QB1 and QB2; CB2 to QB3 and QB4
      - 348.06, 347.95
@@ -324,9 +325,9 @@ of the layout of 01850ab (``build/extract/ff_mixer.json``) with the paths of the
      - 0.66 %, 0.68 %
    * - A's outermost and innermost tails to the quad
      - TA1 and TA13 to QA1; TA26 and TA14 to QA3
-     - 20.98, 30.50
-     - 24.50, 29.60
-     - 16.8 %, 3.0 %, listed misses
+     - 21.12, 30.63
+     - 21.42, 26.52
+     - 1.4 %, 15.5 %, listed misses
    * - B's tails to the quad
      - TB1 to QB1; TB2 to QB3
      - 13.74
@@ -338,14 +339,26 @@ of the layout of 01850ab (``build/extract/ff_mixer.json``) with the paths of the
      - 2.72
      - 0.34 %
 
-Quad B's collectors reach the IF pins within 0.44 %. Nine groups spread over the 1 % limit and stand as
-listed misses with their figures in the intent, each failing the check if it grows. The R_E groups
-come from the quad's row, which maps each emitter node onto itself (P the outer pair, N the inner),
+Quad B's collectors reach the IF pins within 0.44 %. Eight groups spread over the 1 % limit and stand as
+listed misses with their figures in the intent, each failing the check if it grows. R_EB's group
+comes from the quad's row, which maps each emitter node onto itself (P the outer pair, N the inner),
 the base groups from the LO's entry at the left edge, and the tail groups lie in a current source's
 collector lead, where the resistance sets only the headroom.
 
-Two findings matter for the design. The wiring between a C_A plate and quad A's emitters adds 12.0 to
-15.5 ohm to R_EA's 41.15 ohm, 29 to 38 %, and 19 to 24 ohm to R_EB's 329 ohm, 6 to 7 %; the
+R_EA's group met the limit once quad A's emitter buses were tapped at their centres. On the layout of
+01850ab each bus went up to Metal4 in one stack under its line, 5.6 um left or right of the axis, so
+the N node, the inner pair's short bus, reached its devices through 6.56 % more resistance than P.
+Each bus now goes up in a stack at its own centre, where hbt_quad gives the two devices of a pair the
+same resistance, and runs along the bus on Metal4 to its line. The N bus, 0.63 um wide, takes one row
+of Via3, so its stack is 11 um long against P's 3 um; stack lengths of 4 / 11, 5 / 9 and 6 / 11 um
+gave 0.73, 1.22 and 0.99 % (own extractor, ``make check-paths``). The tails of quad A moved with the
+taps: the outermost pair from 16.8 to 1.4 %, the innermost from 3.0 to 15.5 %, both in a collector
+lead. The Metal4 along the buses adds 0.5 and 0.7 fF to eap and ean in signoff's extraction (74.1 and
+75.0 fF) and 0.03 and 0.02 fF to the two listed misses of quad A's emitters against the bases in
+``make check-symmetry``, whose figures were raised to 2.09 and 1.25 fF with this change.
+
+Two findings matter for the design. The wiring between a C_A plate and quad A's emitters adds 12.1 to
+12.4 ohm to R_EA's 41.15 ohm, 30 %, and 19 to 24 ohm to R_EB's 329 ohm, 6 to 7 %; the
 cancellation was sized on the schematic's R_EA and R_EB alone. And the outermost tail units' emitters
 sit 2.7 ohm of ground wiring from the reference's; what that moves their current by depends on the
 currents in the ground rail, which has not been computed. These are figures of the own extractor, whose resistance near wide via stacks is not yet checked

@@ -40,6 +40,10 @@ GAP = 2.0
 # emitter lines from the quads down to the R_E array and the tails, distance from the axis
 EA_TAP = 5.6
 EA_LINE = 17.4
+# length of quad A's via stacks from its emitter buses up to Metal4, at each bus's centre: P's bus
+# is the wide outer one, N's the narrow inner one with one row of Via3, so N's stack is the longer
+# (R_EA's four paths within 0.53 % in make check-paths, against 6.56 % with the stacks at the lines)
+TAP_A = {"EAP": 3.0, "EAN": 11.0}
 EB_TAP = 1.25
 EBP_WIDTH = 1.1
 # the R_E array's lanes where they pass under the other nets' bands (um)
@@ -389,8 +393,8 @@ PATHS = (
     + _paths("if_b_inner", [("QB4.C", "IFP"), ("QB3.C", "IFN")])
 )
 
-# the groups that spread over the path check's 1 %, each with its figure on the layout of 01850ab and
-# the reason as far as the layout shows it; each fails the check if it grows
+# the groups that spread over the path check's 1 %, each with its figure on the layout with quad A's
+# taps at its buses' centres (the tails' figures of quad A moved with them) and the reason as far as the layout shows it; each fails the check if it grows
 _QUAD_ROW = ("in hbt_quad's row Q1 Q3 Q4 Q2 the axis maps each emitter node onto itself, P being the outer "
              "pair and N the inner, so the two nodes' emitter buses, taps and lines are not mirror images")
 _LO_LEFT = ("the LO enters at the left edge, BP on Metal2 and BN on Metal3 to both quads' left ends, and "
@@ -398,10 +402,9 @@ _LO_LEFT = ("the LO enters at the left edge, BP on Metal2 and BN on Metal3 to bo
 _TAIL = ("a tail's collector lead, in which the resistance sets only the headroom: the tail buses are mirror "
          "images but for the crossing, and P's path ends on the quad's outer pair, N's on its inner")
 PATH_MISSES = [
-    {"group": "r_ea", "spread": 0.06564, "reason": _QUAD_ROW},
     {"group": "r_eb", "spread": 0.01391, "reason": _QUAD_ROW},
-    {"group": "tail_a_outer", "spread": 0.16768, "reason": _TAIL},
-    {"group": "tail_a_inner", "spread": 0.03027, "reason": _TAIL},
+    {"group": "tail_a_outer", "spread": 0.01428, "reason": _TAIL},
+    {"group": "tail_a_inner", "spread": 0.15504, "reason": _TAIL},
     {"group": "tail_b", "spread": 0.06169, "reason": _TAIL},
     {"group": "bases_a_outer", "spread": 1.45148, "reason": _LO_LEFT},
     {"group": "bases_a_inner", "spread": 0.12027, "reason": _LO_LEFT},
@@ -465,10 +468,10 @@ PARASITIC_SYMMETRY = {
                    "LOP on Metal2 under the row beside the outer pair's emitter bus, the P node, and LON on "
                    "Metal1 below it, and the LO reaches both quads from the left edge, so only quad A's P "
                    "line crosses quad B's LO feeds"},
-        {"rule": "coupling_same", "pairs": ["e_a", "bases"], "figure_f": 2.05e-15,
+        {"rule": "coupling_same", "pairs": ["e_a", "bases"], "figure_f": 2.09e-15,
          "reason": "quad A's P emitter bus, that of its outer pair, lies beside its LOP bus inside hbt_quad, "
                    "and quad A's P line crosses quad B's LO feeds on the left"},
-        {"rule": "coupling_crossed", "pairs": ["e_a", "bases"], "figure_f": 1.23e-15,
+        {"rule": "coupling_crossed", "pairs": ["e_a", "bases"], "figure_f": 1.25e-15,
          "reason": "quad A's P line crosses quad B's LON feed on the left, where the LO comes in, and its N "
                    "line on the right crosses none"},
         {"rule": "coupling_same", "pairs": ["e_b", "bases"], "figure_f": 1.07e-15,
@@ -531,7 +534,14 @@ def _emitter_nodes(state):
     ]
     for net, bus, x, width, line in taps:
         left, right = x - width / 2, x + width / 2
-        canvas.stack(left, bus[1], right, bus[3], "Metal3", "Metal4")
+        if line is not None:
+            # quad A's buses are tapped at their centre, where hbt_quad gives each device of a pair the
+            # same resistance, and reach their line's tap on Metal4 along the bus
+            middle, tap = (bus[0] + bus[2]) / 2, min(TAP_A[net], bus[2] - bus[0])
+            canvas.stack(middle - tap / 2, bus[1], middle + tap / 2, bus[3], "Metal3", "Metal4")
+            canvas.rect("Metal4", min(left, middle - tap / 2), bus[1], max(right, middle + tap / 2), bus[3])
+        else:
+            canvas.stack(left, bus[1], right, bus[3], "Metal3", "Metal4")
         top = bus[3]
         if line is not None:
             canvas.rect("Metal4", left, step[0], right, bus[3])
