@@ -51,6 +51,11 @@ extract: $(EXTRACTED)
 build/extract/%.spice: build/gds/%.gds xschem/%.sch $(SOURCES)
 	$(PYTHON) -m bout.extract.rc $< --out $(@D)
 
+# the mixer's network reduced to its ports, which its paths check reads and which a sign-off on the own
+# netlist would simulate
+build/extract/ff_mixer.spice: build/gds/ff_mixer.gds xschem/ff_mixer.sch $(SOURCES)
+	$(PYTHON) -m bout.extract.rc $< --out $(@D) --reduce
+
 # the cells whose intent names paths
 PATH_CELLS := ts_hbt_quad_nx1 ts_hbt_quad_nx4 ts_degenerated_pair_re100 ts_degenerated_pair_re200 \
 	ts_wire_m1_l100 ts_wire_m3_l300 ff_mixer

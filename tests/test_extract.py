@@ -507,6 +507,38 @@ def test_the_mixer_extracts_under_its_schematic_names(mixer, stack, tmp_path):
         netlist_rc.capacitance(capacitors, "RFN", "XAN"), rel=0.05)
 
 
+def test_the_mixer_reduced_keeps_its_paths_and_its_capacitance(mixer, stack, tmp_path):
+    """The reduced network's paths within 1 % of the full one's (R_E, tails and all others of the
+    intent), far fewer nodes and resistors, and each pair of nets' capacitance kept."""
+    from bout.checks import paths
+
+    full = json.loads(rc.extract(mixer, ROOT / "netlists" / "ff_mixer.spice", stack,
+                                 tmp_path / "full").with_suffix(".json").read_text())
+    reduced = json.loads(rc.extract(mixer, ROOT / "netlists" / "ff_mixer.spice", stack, tmp_path / "reduced",
+                                    reduce=True).with_suffix(".json").read_text())
+    intent = json.loads(mixer.with_suffix(".json").read_text())["intent"]["paths"]
+    assert {path["group"] for path in intent} >= {"r_ea", "r_eb", "tail_a_outer", "tail_a_inner", "tail_b"}
+    before = {item["name"]: item for item in paths.measure_paths(full, intent)}
+    after = {item["name"]: item for item in paths.measure_paths(reduced, intent)}
+    for name, item in before.items():
+        assert after[name]["total"] == pytest.approx(item["total"], rel=0.01), name
+        assert after[name]["devices"] == pytest.approx(item["devices"], rel=0.01), name
+    assert len(reduced["wires"]) < len(full["wires"]) / 4
+    assert len(reduced["nodes"]) < len(full["nodes"]) / 4
+
+    def by_nets(network):
+        totals = {}
+        for item in network["capacitors"]:
+            pair = tuple(sorted(network["nodes"][item[end]]["net"] for end in "ab"))
+            totals[pair] = totals.get(pair, 0.0) + item["farad"]
+        return totals
+
+    totals, kept = by_nets(full), by_nets(reduced)
+    assert set(kept) == set(totals)
+    for pair, farad in totals.items():
+        assert kept[pair] == pytest.approx(farad, rel=1e-9), pair
+
+
 def with_names(wire_layouts, tmp_path, names):
     gds = wire_copy(wire_layouts, tmp_path)
     record = {"cell": gds.stem, "ports": [], "intent": {"schematic_names": names}}

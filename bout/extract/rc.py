@@ -1,6 +1,7 @@
 """Wire and via resistance and wiring capacitance of a drawn cell, written as a SPICE netlist."""
 
 import argparse
+import heapq
 import json
 import re
 import sys
@@ -30,6 +31,11 @@ TERMINALS = {
 PLATES = {"1": "TopMetal1", "2": "Metal5"}
 RESISTORS = ("rppd", "rsil")
 SHORT_OHM = 1e-6
+# an inner node's name; every other node is a port (a label, a device terminal or a substrate)
+INNER = re.compile(r"__n\d+$")
+# inner nodes of up to this many resistors are eliminated; on the mixer eight left the fewest
+# resistors and the fastest tone run among 2 to 24
+MAX_DEGREE = 8
 VALUE_LABEL = re.compile(r"^(rppd|rsil)\s+r=([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)$")
 
 
@@ -364,9 +370,90 @@ def merge_shorts(elements, ports):
     return kept, renamed
 
 
+def reduce_network(nodes, wires, capacitors, max_degree=MAX_DEGREE):
+    """Inner nodes of up to max_degree resistors eliminated, fewest first, and their capacitors moved.
+
+    Eliminating a node joins each pair of its neighbours by g_a g_b / sum(g) (the star-mesh
+    transform), which keeps the resistance between any two remaining nodes exactly. Its capacitors
+    go whole to the neighbour it is joined to most strongly, so no capacitance is lost. A node of
+    more resistors stays, because its mesh would add more resistors than it removes and the
+    simulator's matrix would fill. Returns (nodes, wires, capacitors).
+    """
+    net_of = {name: node["net"] for name, node in nodes.items()}
+    links = {name: {} for name in nodes}
+    for a, b, ohm in wires:
+        if a not in net_of or b not in net_of:
+            raise ExtractError(f"a resistor joins {a} and {b}, not both nodes of the network")
+        if net_of[a] != net_of[b]:
+            raise ExtractError(f"a resistor joins nets {net_of[a]} and {net_of[b]}")
+        if not ohm > 0:
+            raise ExtractError(f"a resistor of {ohm} ohm between {a} and {b}")
+        if a != b:
+            links[a][b] = links[a].get(b, 0.0) + 1.0 / ohm
+            links[b][a] = links[b].get(a, 0.0) + 1.0 / ohm
+    coupled = {name: {} for name in nodes}
+    for a, b, farad in capacitors:
+        if a not in net_of or b not in net_of:
+            raise ExtractError(f"a capacitor joins {a} and {b}, not both nodes of the network")
+        if net_of[a] == net_of[b]:
+            raise ExtractError(f"a capacitor joins {a} and {b} of one net, {net_of[a]}")
+        coupled[a][b] = coupled[a].get(b, 0.0) + farad
+        coupled[b][a] = coupled[b].get(a, 0.0) + farad
+
+    # every net must reach a port, or its inner nodes would be left floating
+    for net in sorted(set(net_of.values())):
+        members = [name for name in nodes if net_of[name] == net]
+        ports = [name for name in members if not INNER.search(name)]
+        if not ports:
+            raise ExtractError(f"net {net} has inner nodes and no port")
+        reached, frontier = set(ports), list(ports)
+        while frontier:
+            for other in links[frontier.pop()]:
+                if other not in reached:
+                    reached.add(other)
+                    frontier.append(other)
+        stranded = sorted(set(members) - reached)
+        if stranded:
+            raise ExtractError(f"net {net}: {len(stranded)} inner nodes reach no port (first {stranded[0]})")
+
+    queue = [(len(links[name]), name) for name in nodes if INNER.search(name)]
+    heapq.heapify(queue)
+    gone = set()
+    while queue:
+        degree, name = heapq.heappop(queue)
+        if name in gone or degree != len(links[name]):
+            continue
+        if degree > max_degree:
+            break
+        neighbours = links.pop(name)
+        gone.add(name)
+        total = sum(neighbours.values())
+        for other in neighbours:
+            del links[other][name]
+        order = sorted(neighbours)
+        for index, a in enumerate(order):
+            for b in order[index + 1:]:
+                g = neighbours[a] * neighbours[b] / total
+                links[a][b] = links[a].get(b, 0.0) + g
+                links[b][a] = links[b].get(a, 0.0) + g
+        strongest = max(order, key=lambda other: (neighbours[other], other))
+        for other, farad in coupled.pop(name).items():
+            del coupled[other][name]
+            coupled[strongest][other] = coupled[strongest].get(other, 0.0) + farad
+            coupled[other][strongest] = coupled[other].get(strongest, 0.0) + farad
+        for other in order:
+            if INNER.search(other):
+                heapq.heappush(queue, (len(links[other]), other))
+
+    kept = {name: node for name, node in nodes.items() if name not in gone}
+    kept_wires = sorted((a, b, 1.0 / g) for a in links for b, g in links[a].items() if a < b)
+    kept_capacitors = sorted((a, b, farad) for a in coupled for b, farad in coupled[a].items() if a < b)
+    return kept, kept_wires, kept_capacitors
+
+
 # the cell
 
-def extract(gds, schematic, stack, out_dir):
+def extract(gds, schematic, stack, out_dir, reduce=False):
     """Write CELL.spice and CELL.json into out_dir; returns their paths."""
     try:
         layout, top = read_layout(gds)
@@ -447,7 +534,9 @@ def extract(gds, schematic, stack, out_dir):
             bottom = pins[device["name"]]["boxes"][PLATES["2"]][0]
             shapes[top_net][PLATES["1"]] = shapes[top_net][PLATES["1"]] - db.Region(bottom)
     capacitors = hang_capacitors(shapes, stack, dbu, nodes, substrate)
-    return write(out_dir, cell, ports, devices, pin_node, nodes, wires, capacitors, pins, gds)
+    if reduce:
+        nodes, wires, capacitors = reduce_network(nodes, wires, capacitors)
+    return write(out_dir, cell, ports, devices, pin_node, nodes, wires, capacitors, pins, gds, reduce)
 
 
 def hang_capacitors(shapes, stack, dbu, nodes, substrate):
@@ -470,10 +559,13 @@ def hang_capacitors(shapes, stack, dbu, nodes, substrate):
     return [(a, b, value) for (a, b), value in sorted(summed.items()) if value > 0]
 
 
-def write(out_dir, cell, ports, devices, pin_node, nodes, wires, capacitors, pins, gds):
+def write(out_dir, cell, ports, devices, pin_node, nodes, wires, capacitors, pins, gds, reduced=False):
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
-    lines = [f"* {cell}, extracted by bout.extract.rc from {gds} (make extract)", f".subckt {cell} {' '.join(ports)}"]
+    lines = [f"* {cell}, extracted by bout.extract.rc from {gds} (make extract)"]
+    if reduced:
+        lines.append(f"* inner nodes of up to {MAX_DEGREE} resistors eliminated, their capacitors moved (reduce_network)")
+    lines.append(f".subckt {cell} {' '.join(ports)}")
     network_devices = []
     for device in devices:
         names = [pin_node[device["name"], terminal] for terminal in TERMINALS[device["model"]]]
@@ -506,6 +598,8 @@ def main(argv=None):
     parser.add_argument("--schematics", default="netlists", help="folder of CELL.spice schematics")
     parser.add_argument("--out", default="build/extract")
     parser.add_argument("--itf", help="ITF file (default: the kit's typical stack)")
+    parser.add_argument("--reduce", action="store_true",
+                        help="each net's resistors reduced to its ports (reduce_network)")
     arguments = parser.parse_args(argv)
     try:
         stack = kit.read_itf(arguments.itf) if arguments.itf else kit.read_itf()
@@ -516,7 +610,8 @@ def main(argv=None):
     for gds in arguments.gds:
         cell = Path(gds).stem
         try:
-            spice = extract(gds, Path(arguments.schematics) / f"{cell}.spice", stack, arguments.out)
+            spice = extract(gds, Path(arguments.schematics) / f"{cell}.spice", stack, arguments.out,
+                            reduce=arguments.reduce)
         except (ExtractError, kit.KitError) as error:
             print(f"error: {gds}: {error}")
             status = 1

@@ -271,6 +271,17 @@ finite-difference solve in `doc/studies/line_coupling_fd.rst`). The extraction f
 conducting layer that the ITF lacks, a layer the kit's map lacks, a missing or garbled ITF, a net
 with no label and no device pin, and a device that the schematic does not name.
 
+The mixer's network is written reduced (`--reduce`, which the Makefile passes for `ff_mixer`). Inner
+nodes of up to eight resistors are eliminated, fewest first, each by the star-mesh transform, which
+keeps the resistance between the nodes that remain. An eliminated node's capacitors go whole to the
+neighbour it is joined to most strongly, so no capacitance is lost. On the mixer this leaves 239
+nodes of 2749, 656 resistors of 5102 and 586 capacitors of 1484, and every path of `make
+check-paths` reads the same to 0.1 mohm as on the full network (a test holds them within 1 % and
+every pair of nets' capacitance within 1e-9). Among limits of 2 to 24 resistors, eight gave the
+fewest resistors and the shortest tone run: 30 ns of the tone bench at tt took 10.0 s of analysis
+against 18.7 s with the network reduced to its ports alone and 6.1 s on signoff's extraction (one
+ngspice thread each, each on its own core of this machine).
+
 | wire | R hand (ohm) | R extracted (ohm) | C hand (fF) | C extracted (fF) | C Magic (fF) |
 |---|---|---|---|---|---|
 | `ts_wire_m1_l100` | 11.000 | 11.000 | 12.02 | 12.02 | 11.46 |
