@@ -171,6 +171,21 @@ def lateral_per_um(space, first=1.0, second=1.0):
     return max(0.42 / space, 2 * math.pi * p12 / (p11 * p22 - p12 ** 2))
 
 
+def past_line_per_um(first_space, middle, second_space, first=1.0, second=1.0):
+    """Outer pair of three Metal1 lines: -2 pi (P^-1)13 of the same round wires' potential coefficients."""
+    import math
+
+    import numpy as np
+
+    widths = [first, middle, second]
+    centres = [0.0, (first + middle) / 2 + first_space, (first + second) / 2 + first_space + middle + second_space]
+    radii = [min((width + 0.42) / 4, METAL1_MIDDLE / 2) for width in widths]
+    potential = [[math.log(2 * METAL1_MIDDLE / radii[i]) if i == j else
+                  math.log(math.hypot(centres[i] - centres[j], 2 * METAL1_MIDDLE) / abs(centres[i] - centres[j]))
+                  for j in range(3)] for i in range(3)]
+    return -2 * math.pi * np.linalg.inv(potential)[0, 2]
+
+
 def two_wires(space, length=100):
     return {"left": {"Metal1": box(0, 0, length, 1)}, "right": {"Metal1": box(0, 1 + space, length, 2 + space)}}
 
@@ -195,24 +210,48 @@ def test_lateral_halo_edge(stack):
 
 
 @pytest.mark.parametrize("reverse", [False, True])
-def test_third_wire_shields(stack, reverse):
+def test_third_wire_between(stack, reverse):
     shapes = two_wires(1.0)
     shapes["middle"] = {"Metal1": box(0, 1.3, 100, 1.7)}
     if reverse:
         shapes = dict(reversed(shapes.items()))
     rows = capacitances(shapes, stack, DBU)
-    assert between(rows, "left", "right") == 0
+    assert between(rows, "left", "right") == close(OXIDE * past_line_per_um(0.3, 0.4, 0.3) * 100)
     assert between(rows, "left", "middle") == close(OXIDE * lateral_per_um(0.3, 1.0, 0.4) * 100)
     assert between(rows, "middle", "right") == close(OXIDE * lateral_per_um(0.3, 1.0, 0.4) * 100)
 
 
+@pytest.mark.parametrize("reverse", [False, True])
+def test_two_wires_between_shield(stack, reverse):
+    shapes = two_wires(3.0)
+    shapes["inner"] = {"Metal1": box(0, 1.5, 100, 2.0)}
+    shapes["outer"] = {"Metal1": box(0, 2.5, 100, 3.0)}
+    if reverse:
+        shapes = dict(reversed(shapes.items()))
+    rows = capacitances(shapes, stack, DBU)
+    assert between(rows, "left", "right") == 0
+    assert between(rows, "left", "outer") == close(OXIDE * past_line_per_um(0.5, 0.5, 0.5, 1.0, 0.5) * 100)
+    assert between(rows, "inner", "right") == close(OXIDE * past_line_per_um(0.5, 0.5, 1.0, 0.5, 1.0) * 100)
+
+
 @pytest.mark.parametrize("start", [0, 70])
-def test_partial_shield(stack, start):
-    """A 30 um middle wire shields that much of the outer pair, wherever it sits along them."""
+def test_partial_middle_wire(stack, start):
+    """A 30 um middle wire turns that much of the outer pair's coupling into coupling past it, wherever
+    it sits along them."""
     shapes = two_wires(1.0)
     shapes["middle"] = {"Metal1": box(start, 1.3, start + 30, 1.7)}
     rows = capacitances(shapes, stack, DBU)
-    assert between(rows, "left", "right") == close(OXIDE * lateral_per_um(1.0) * 70)
+    assert between(rows, "left", "right") == \
+        close(OXIDE * (lateral_per_um(1.0) * 70 + past_line_per_um(0.3, 0.4, 0.3) * 30))
+
+
+def test_fork_between_shields(stack):
+    """A fork of a third net in the gap, its two prongs joined at one end: only the joint runs as one line."""
+    shapes = two_wires(1.0)
+    shapes["fork"] = {"Metal1": box(40, 1.2, 60, 1.4) + box(40, 1.6, 60, 1.8) + box(40, 1.2, 42, 1.8)}
+    rows = capacitances(shapes, stack, DBU)
+    assert between(rows, "left", "right") == \
+        close(OXIDE * (lateral_per_um(1.0) * 80 + past_line_per_um(0.2, 0.6, 0.2) * 2))
 
 
 @pytest.mark.parametrize("names", [("near", "far"), ("far", "near")])
@@ -223,7 +262,7 @@ def test_unequal_neighbours(stack, names):
     rows = capacitances({name: shapes[name] for name in (*names, "wire")}, stack, DBU)
     assert between(rows, "wire", "near") == close(OXIDE * lateral_per_um(0.5) * 50)
     assert between(rows, "wire", "far") == close(OXIDE * lateral_per_um(1.5) * 50)
-    assert between(rows, "near", "far") == 0
+    assert between(rows, "near", "far") == close(OXIDE * past_line_per_um(1.5, 1.0, 0.5) * 50)
 
 
 def test_wire_end_facing_a_side(stack):
@@ -355,3 +394,26 @@ def test_lateral_against_the_field_solve(stack, space, solved, bound):
     per_um = between(capacitances(shapes, stack, DBU), "left", "right") / 100 * 1e15
     # the fringe of each line's top and bottom faces to the other is not in the model
     assert per_um == pytest.approx(solved, rel=bound)
+
+
+def three_lines_over(metals):
+    """Three Metal3 lines 1 um wide and 1 um apart, with planes 20 um wide on the given metals."""
+    shapes = {name: {"Metal3": box(0, 2 * index, 100, 2 * index + 1)} for index, name in enumerate("abc")}
+    if metals:
+        shapes["plane"] = {metal: box(-10, -7.5, 110, 12.5) for metal in metals}
+    return shapes
+
+
+@pytest.mark.parametrize("metals, solved", [((), 0.0079), (("Metal2",), 0.0041)])
+def test_coupling_past_a_line_against_the_field_solve(stack, metals, solved):
+    """The outer pair of three lines, against studies/line_coupling_fd.py (fF/um)."""
+    per_um = between(capacitances(three_lines_over(metals), stack, DBU), "a", "c") / 100 * 1e15
+    # the round wires fall 29 % and 10 % short of the solve here
+    assert per_um == pytest.approx(solved, rel=0.35)
+
+
+def test_no_coupling_past_a_line_between_planes(stack):
+    """Between Metal2 and Metal4 planes the solve finds under 0.0001 fF/um past the middle line."""
+    rows = capacitances(three_lines_over(("Metal2", "Metal4")), stack, DBU)
+    assert between(rows, "a", "c") == 0
+    assert between(rows, "a", "b") > 0

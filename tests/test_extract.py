@@ -10,6 +10,7 @@ import klayout.db as db
 import pytest
 
 from bout import kit, pcells
+from bout.analysis.route import line_capacitances, metal_geometry
 from bout.extract import rc
 from conftest import ROOT, draw_structure
 
@@ -455,6 +456,85 @@ def test_route_coupling_both_ways(route_layouts, stack, tmp_path):
     # the aggressor runs beside RFN, so RFP sees less of it
     assert coupling("AGG", "RFP") == pytest.approx(coupling("RFP", "AGG"), rel=1e-12)
     assert coupling("AGG", "RFP") < coupling("AGG", "RFN")
+
+
+# coupling past a line between
+
+# mutual capacitance (fF/um) of the outer pair of three Metal3 lines 1 um wide over the substrate,
+# by the gaps (um) on either side of the middle line, from studies/line_coupling_fd.py
+# (doc/studies/line_coupling_fd.rst), at 5 um as in ts_bare_route_m3_l50 and at 3 um
+PAST_LINE_SOLVED = {(3.0, 1.0): 0.0057, (1.0, 3.0): 0.0057, (1.0, 1.0): 0.0079}
+# the round wires of the model fall 23 % and 29 % short of the solve there
+PAST_LINE_BOUND = 0.35
+LINE_LENGTH = 60.0
+
+
+def metal3_lines(lines):
+    """Labelled Metal3 lines {name: (left, right)} 60 um long, from x = 20 um, clear of the wire's guard ring."""
+    def change(layout, top):
+        for name, (left, right) in lines.items():
+            top.shapes(layout.layer(*kit.layer("Metal3.drawing"))).insert(
+                db.DBox(20 + left, 20, 20 + right, 20 + LINE_LENGTH).to_itype(layout.dbu))
+            label = db.DText(name, db.DTrans(db.DVector(20 + (left + right) / 2, 50)))
+            top.shapes(layout.layer(*kit.layer("Metal3.pin"))).insert(label.to_itype(layout.dbu))
+    return change
+
+
+def line_couplings(wire_layouts, stack, folder, lines):
+    """Extracted mutual capacitance (fF/um) of every two of the lines."""
+    cell = CELLS["Metal1"]
+    folder.mkdir()
+    gds = wire_copy(wire_layouts, folder, metal3_lines(lines))
+    schematics = schematic_copy(folder, f".subckt {cell} IN GND", f".subckt {cell} IN GND {' '.join(lines)}")
+    spice = rc.extract(gds, schematics / f"{cell}.spice", stack, folder / "out")
+    _, capacitors, _ = netlist_rc.read_netlist(spice)
+    return {(first, second): netlist_rc.capacitance(capacitors, first, second) / LINE_LENGTH * 1e15
+            for first in lines for second in lines if first < second}
+
+
+def three_lines(first_gap, second_gap):
+    return {"A": (0.0, 1.0), "B": (1.0 + first_gap, 2.0 + first_gap),
+            "C": (2.0 + first_gap + second_gap, 3.0 + first_gap + second_gap)}
+
+
+def images(stack, lines):
+    """Maxwell matrix (fF/um) of 1 um Metal3 lines by the method of images."""
+    return line_capacitances(stack, "Metal3", 1.0, [(left + right) / 2 for left, right in lines.values()]) * 1e15
+
+
+def two_line_rule(stack, space):
+    """The larger of the sidewall plate and the two-wire coupling (fF/um) of two 1 um Metal3 lines."""
+    geometry = metal_geometry(stack, "Metal3")
+    plate = geometry["epsilon"] * geometry["thickness"] / space * 1e15
+    return max(plate, -images(stack, {"a": (0.0, 1.0), "b": (1.0 + space, 2.0 + space)})[0, 1])
+
+
+@pytest.mark.parametrize("gaps", PAST_LINE_SOLVED)
+def test_coupling_past_one_line_against_the_field_solve(wire_layouts, stack, tmp_path, gaps):
+    lines = three_lines(*gaps)
+    found = line_couplings(wire_layouts, stack, tmp_path / "lines", lines)
+    # the netlist keeps six digits
+    assert found["A", "C"] == pytest.approx(-images(stack, lines)[0, 2], rel=1e-5, abs=0)
+    assert within(found["A", "C"], PAST_LINE_SOLVED[gaps], PAST_LINE_BOUND), f"{found['A', 'C']:.4f} fF/um"
+    # the middle line's own neighbours keep the two-line rule
+    assert found["A", "B"] == pytest.approx(two_line_rule(stack, gaps[0]), rel=1e-5, abs=0)
+    assert found["B", "C"] == pytest.approx(two_line_rule(stack, gaps[1]), rel=1e-5, abs=0)
+
+
+def test_outer_lines_without_the_middle_one_keep_the_two_line_rule(wire_layouts, stack, tmp_path):
+    lines = three_lines(3.0, 1.0)
+    del lines["B"]
+    found = line_couplings(wire_layouts, stack, tmp_path / "lines", lines)
+    assert found["A", "C"] == pytest.approx(two_line_rule(stack, 5.0), rel=1e-5, abs=0)
+    assert found["A", "C"] > 2 * PAST_LINE_SOLVED[3.0, 1.0]
+
+
+def test_two_lines_between_block_the_coupling(wire_layouts, stack, tmp_path):
+    lines = {"A": (0.0, 1.0), "B": (2.0, 2.5), "C": (5.0, 6.0), "D": (3.5, 4.0)}
+    found = line_couplings(wire_layouts, stack, tmp_path / "lines", lines)
+    assert found["A", "C"] == 0
+    # past one line each
+    assert found["A", "D"] > 0 and found["B", "C"] > 0
 
 
 # written netlist against the schematic

@@ -10,8 +10,12 @@ The model is 2.5-D, as in rule-based extractors. Every contribution comes from o
   Where metal lies both under and over an edge, each side takes instead Cohn's fringe of a thick
   strip between two planes (S. B. Cohn, "Problems in strip transmission lines", IRE Trans. MTT-3,
   1955), because the line-over-plane fit would count the side flux twice.
-- lateral, eps t l / s between facing edges of two nets on one conductor. Here eps is the
-  thickness-weighted permittivity at the conductor's height.
+- lateral, between facing edges of two nets on one conductor within the halo, the larger of the
+  sidewall plate eps t l / s and the coupling of two round wires over the nearest plane. Where
+  exactly one line of a third net runs between the edges, the outer pair takes the coupling of
+  three round wires instead, which carries the middle line's shielding, unless metal lies both
+  under and over that line. Here eps is the thickness-weighted permittivity at the conductor's
+  height.
 
 Sakurai and Tamaru fit a line over a plane as C/eps = 1.15 w/h + 2.80 (t/h)^0.222. The area rule
 takes w/h and each edge takes half of 2.80 (t/h)^0.222. The fit's further 0.15 w/h is dropped,
@@ -21,7 +25,8 @@ plate tends to eps A / h plus a perimeter term.
 The model leaves out fringe to layers beyond the nearest one under or over an edge, corner
 effects (facing edges that are not parallel among them), the lateral fringe from a sidewall to
 metal above or below a neighbour, and the shielding of the vertical fringe by neighbours on the
-same layer.
+same layer. Lateral coupling past two or more shapes, or past a shape that does not run as one
+line along the gap, is not taken, so such a stretch of the gap couples nothing.
 
 GatPoly and Activ are accepted. Their coupling to each other is the MOS gate and the coupling of
 Activ to the substrate is its junction. Both belong to the device models and are left out.
@@ -31,6 +36,7 @@ import math
 from dataclasses import dataclass
 
 import klayout.db as db
+import numpy as np
 
 from bout import kit
 from bout.analysis.route import EPSILON_0, cohn_fringe
@@ -313,26 +319,94 @@ def _fringe(net, region, level, below, above, stack, dbu):
 
 # lateral
 
-def _clear_spans(first, second, obstacles):
-    """Spans (dbu, along first) over which the gap between two facing edges holds no other shape."""
+class _Frame:
+    """Coordinates (dbu) along first and across the gap towards second, from first.p1."""
+
+    def __init__(self, first, second):
+        length = first.length()
+        self.origin = first.p1
+        self.along_x, self.along_y = first.dx() / length, first.dy() / length
+        self.across_x, self.across_y = -self.along_y, self.along_x
+        if self.across(second.p1) < 0:
+            self.across_x, self.across_y = -self.across_x, -self.across_y
+
+    def along(self, point):
+        return (point.x - self.origin.x) * self.along_x + (point.y - self.origin.y) * self.along_y
+
+    def across(self, point):
+        return (point.x - self.origin.x) * self.across_x + (point.y - self.origin.y) * self.across_y
+
+    def point(self, along, across):
+        return db.Point(round(self.origin.x + self.along_x * along + self.across_x * across),
+                        round(self.origin.y + self.along_y * along + self.across_y * across))
+
+
+def _spans(first, second, level, below, above, pair):
+    """Spans (dbu, along first) of the gap between two facing edges, each with what lies in it.
+
+    A span holds nothing (None) or exactly one line of a third net along its whole length, given
+    as (net, near, far) with its sides in dbu across the gap from first. Spans that hold anything
+    else are left out, and so are lines with metal both under and over them.
+    """
     length = first.length()
+    frame = _Frame(first, second)
+    space = frame.across(second.p1)
     gap = db.Region(db.Polygon([first.p1, first.p2, second.p1, second.p2]))
-    along_x, along_y = first.dx() / length, first.dy() / length
-    blocked = []
-    for polygon in (gap & obstacles).each():
-        offsets = [(point.x - first.p1.x) * along_x + (point.y - first.p1.y) * along_y
-                   for point in polygon.each_point_hull()]
-        blocked.append((max(min(offsets), 0.0), min(max(offsets), length)))
+    pieces = []
+    cuts = {0.0, length}
+    for polygon in (gap & level.union).each():
+        offsets = [frame.along(point) for point in polygon.each_point_hull()]
+        pieces.append((max(min(offsets), 0.0), min(max(offsets), length), polygon))
+        cuts.update(offset for offset in offsets if 0.0 < offset < length)
 
     spans = []
-    start = 0.0
-    for low, high in sorted(blocked):
-        if low > start:
-            spans.append((start, low))
-        start = max(start, high)
-    if start < length:
-        spans.append((start, length))
+    cuts = sorted(cuts)
+    for low, high in zip(cuts, cuts[1:]):
+        middle = (low + high) / 2
+        inside = [polygon for start, end, polygon in pieces if start < middle < end]
+        if len(inside) > 1:
+            continue
+        content = _line_in_gap(inside[0], frame, middle, space, level, below, above, pair) if inside else None
+        if inside and content is None:
+            continue
+        if spans and spans[-1][1] == low and spans[-1][2] == content:
+            spans[-1] = (spans[-1][0], high, content)
+        else:
+            spans.append((low, high, content))
     return spans
+
+
+def _line_in_gap(polygon, frame, middle, space, level, below, above, pair):
+    """(net, near, far) of polygon where, at middle along the gap, it runs as one strip parallel to the
+    gap and belongs to a net other than the pair's, else None."""
+    sides = []
+    for edge in polygon.each_edge():
+        start, end = frame.along(edge.p1), frame.along(edge.p2)
+        if not min(start, end) < middle < max(start, end):
+            continue
+        side = frame.across(edge.p1)
+        if abs(frame.across(edge.p2) - side) > 0.5:
+            return None
+        sides.append(side)
+    if len(sides) != 2:
+        return None
+    near, far = sorted(sides)
+    if not 0 < near < far < space:
+        return None
+
+    centre = frame.point(middle, (near + far) / 2)
+    probe = db.Region(db.Box(centre.x - 1, centre.y - 1, centre.x + 1, centre.y + 1))
+
+    # between two planes the side flux ends on them within about their spacing, so nothing is
+    # taken past the line (studies/line_coupling_fd.py solved under 0.0001 fF/um)
+    if any(lower.metal and not (lower.union & probe).is_empty() for lower in below) and \
+            any(upper.metal and not (upper.union & probe).is_empty() for upper in above):
+        return None
+
+    for net in sorted(level.nets):
+        if net not in pair and level.nets[net].bbox().contains(centre) and not (level.nets[net] & probe).is_empty():
+            return net, near, far
+    return None
 
 
 def _image_height(level, below, above, point, dbu):
@@ -377,13 +451,33 @@ def _two_wire(space, first_width, second_width, thickness, height):
     return 2 * math.pi * mutual / (self_terms[0] * self_terms[1] - mutual ** 2)
 
 
+def _past_line(near, far, space, outer_widths, thickness, height):
+    """Mutual capacitance per um over eps of two lines with a third between them, at near to far
+    across the space between the outer two, from the Maxwell matrix of the three round wires of
+    _two_wire. The middle wire takes up the flux it intercepts, so no further shielding is applied."""
+    widths = [outer_widths[0], far - near, outer_widths[1]]
+    centres = [-outer_widths[0] / 2, (near + far) / 2, space + outer_widths[1] / 2]
+    radii = [min((width + thickness) / 4, height / 2) for width in widths]
+    potential = np.empty((3, 3))
+    for i, first in enumerate(centres):
+        for j, second in enumerate(centres):
+            distance = abs(first - second)
+            potential[i, j] = math.log(2 * height / radii[i]) if i == j else \
+                math.log(math.hypot(distance, 2 * height) / distance)
+    return float(-2 * math.pi * np.linalg.inv(potential)[0, 2])
+
+
 def _lateral(level, below, above, stack, dbu, halo_um):
-    """Coupling of facing edges of two nets on one level, per length the larger of the sidewall
+    """Coupling of facing edges of two nets on one level.
+
+    Where nothing lies between the edges, the coupling per length is the larger of the sidewall
     plate t / s, which holds for close lines, and the two-wire coupling over the nearest plane,
     which holds where the lines lie far apart compared with their thickness (for two Metal3 lines
     1 um wide over the substrate, studies/line_coupling_fd.py solved 0.054 and 0.024 fF/um at 1 and
     3 um, against 0.043 and 0.020 fF/um from the two-wire formula and 0.018 and 0.006 fF/um from the
-    plate).
+    plate). Where one line of a third net runs between them, the sidewalls no longer face each
+    other and the coupling is the three-wire figure of _past_line alone (0.0044 and 0.0056 fF/um
+    for the outer two of three such lines 5 and 3 um apart, solved 0.0057 and 0.0079 fF/um).
     """
     eps = _parallel_permittivity(stack, level.bottom, level.top)
     thickness = level.top - level.bottom
@@ -402,7 +496,7 @@ def _lateral(level, below, above, stack, dbu, halo_um):
             length = first.length()
             along_x, along_y = first.dx() / length, first.dy() / length
             space = abs((second.p1.x - first.p1.x) * along_y - (second.p1.y - first.p1.y) * along_x) * dbu
-            spans = _clear_spans(first, second, level.union)
+            spans = _spans(first, second, level, below, above, (first_net, second_net))
             if not spans:
                 continue
             # the edges run in opposite directions, so second.p2 faces first.p1
@@ -412,8 +506,13 @@ def _lateral(level, below, above, stack, dbu, halo_um):
             limit = round(2 * height / dbu)
             widths = [_width_across(level.nets[net], edge, limit) * dbu
                       for net, edge in ((first_net, first), (second_net, second))]
-            per_um = max(thickness / space, _two_wire(space, widths[0], widths[1], thickness, height))
-            for low, high in spans:
+            clear = max(thickness / space, _two_wire(space, widths[0], widths[1], thickness, height))
+            for low, high, line in spans:
+                if line is None:
+                    per_um = clear
+                else:
+                    _, near, far = line
+                    per_um = _past_line(near * dbu, far * dbu, space, widths, thickness, height)
                 middle = (low + high) / 2
                 x = (first.p1.x + second.p2.x) / 2 + along_x * middle
                 y = (first.p1.y + second.p2.y) / 2 + along_y * middle

@@ -129,9 +129,12 @@ is the plate to both planes, Cohn's fringe of a thick strip between two planes, 
 shield, 0.271 fF/um in the hand calculation against 0.288 fF/um in the own extraction of the 200 um
 route, whose leads and terminations add about 3 %. The isolation takes the lines as round wires
 over the substrate (method of images) over the open length only, which is the whole route when bare
-and the 2 um near-end lead when shielded. The extraction keeps only the nearest line's coupling, so
-AGG couples into RFN alone, and the shield gains 26.4 dB at 2.4 GHz against 28.6 dB in the hand
-calculation (typical corner, `signoff run signoff/primitives.toml` of the closing note of issue 9).
+and the 2 um near-end lead when shielded. The extraction takes AGG's coupling into RFN and, past
+RFN, into RFP wherever the pair runs open, and none past the side shield between the planes. The
+shield gains 26.6 dB of differential isolation at 2.4 GHz against 28.6 dB in the hand calculation
+(typical corner, `signoff run signoff/primitives.toml` with the coupling past one line of issue
+17). Before that coupling was taken, AGG coupled into RFN alone and the gain was 26.4 dB (the
+closing note of issue 9).
 
 Every test structure but the guard ring's own places its primitive inside a guard ring (0.6 um
 wide, 1 um clear of the primitive, 6 um for the plain wires so that they couple to the substrate
@@ -265,9 +268,13 @@ its RPV per cut, between the labels (points) and the device pins (polygons). Nod
 resistance are merged, so a label inside a device pin leaves no resistor. The capacitance is
 `bout.extract.capacitance`, a 2.5-D model on the ITF stack: plate to the nearest metal below or the
 substrate, the Sakurai-Tamaru fringe of each edge (Cohn's fringe where metal lies both under and
-over the edge), and lateral coupling to the nearest facing shape of another net within 5 um, the
-larger of the sidewall plate and the two-wire coupling over the nearest plane (checked against a
-finite-difference solve in `doc/studies/line_coupling_fd.rst`). The extraction fails on a
+over the edge), and lateral coupling between facing shapes of two nets within 5 um. With nothing
+between them, the coupling is the larger of the sidewall plate and the two-wire coupling over the
+nearest plane. Past exactly one line of a third net, as from AGG past RFN to RFP, it is the
+coupling of the outer two of three round wires, which takes the middle line's shielding into
+account. Nothing is taken past a line with metal both under and over it, where the planes take
+the side flux, nor past two or more shapes. Both rules are checked against a finite-difference
+solve in `doc/studies/line_coupling_fd.rst`. The extraction fails on a
 conducting layer that the ITF lacks, a layer the kit's map lacks, a missing or garbled ITF, a net
 with no label and no device pin, and a device that the schematic does not name.
 
@@ -326,7 +333,7 @@ report says that it is generated and by what.
 | script | report | question |
 |---|---|---|
 | `studies/quad_im3_sign.py` | `doc/studies/quad_im3_sign.rst` | does one modified quad change the sign of its IM3 with R_E, bias or coupling capacitor |
-| `studies/line_coupling_fd.py` | `doc/studies/line_coupling_fd.rst` | how far Metal3 lines over the substrate couple, by a 2-D finite-difference solve against the method of images and the sidewall plate |
+| `studies/line_coupling_fd.py` | `doc/studies/line_coupling_fd.rst` | how far Metal3 lines couple over the substrate, past a line between them and between planes, by a 2-D finite-difference solve against the own extractor, the method of images and the sidewall plate |
 | `studies/tone_long_form.py` | `doc/studies/tone_long_form.rst` | do the tone bench's step and reltol hold against half the step and a tenth of the reltol on the extracted netlist, at tt, fast_cold and one mismatch sample |
 | `studies/tone_window.py` | `doc/studies/tone_window.rst` | how soon the tone bench's window can open, with and without the chokes' decay taken out, and what its floor sees of the solver's error and of a run that has not settled |
 | `studies/wiring_share.py` | `doc/studies/wiring_share.rst` | how much of the cancellation the layout's wiring capacitance takes, group by group, with each quad alone, on signoff's extraction of each layout it was run on and on the schematic |
