@@ -338,6 +338,7 @@ report says that it is generated and by what.
 | `studies/tone_window.py` | `doc/studies/tone_window.rst` | how soon the tone bench's window can open, with and without the chokes' decay taken out, and what its floor sees of the solver's error and of a run that has not settled |
 | `studies/wiring_share.py` | `doc/studies/wiring_share.rst` | how much of the cancellation the layout's wiring capacitance takes, group by group, with each quad alone, on signoff's extraction of each layout it was run on and on the schematic |
 | `studies/tone_profile.py` | `doc/studies/tone_profile.rst` | where the CPU time of one tone level goes on the extracted netlist |
+| `studies/degeneration_faults.py` | `doc/studies/degeneration_faults.rst` | what IIP3 the extracted block keeps with R_EA or R_EB doubled, at every locked corner |
 | `studies/cpu_count.py` | printed | the CPU time of a signoff run's ngspice runs by kind, for `doc/ff_mixer.rst` |
 | `studies/quad_polarity.py` | `doc/studies/quad_polarity.rst` | which polarity and sizes of quad B cancel quad A's IM3 in the two-quad mixer, over the corners, with the voltage budget, faults, Monte Carlo and tail hold |
 | `studies/crossings.py` | `doc/studies/crossings.rst` | does the mixer hold its rows at the corner crossings and with the supply 5 and 10 % low |
