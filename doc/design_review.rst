@@ -67,7 +67,7 @@ fix. A row marked open names the step of the plan that will cover it.
        (``bout.extract.rc``, ``extracted = "build/extract/{cell}.spice"``), which holds the wire
        and via resistance from ``klayout.pex.RNetExtractor`` and the ITF capacitance model. The
        plain wires ``ts_wire_m1_l100`` and ``ts_wire_m3_l300`` hold it to the hand calculation
-       (11.000 and 18.897 ohm against 11.000 and 18.825 ohm, 12.02 and 29.26 fF against 12.02 and
+       (11.000 and 18.821 ohm against 11.000 and 18.825 ohm, 12.02 and 29.26 fF against 12.02 and
        29.27 fF) and to Magic (11.46 and 27.81 fF), in their rows and in ``tests/test_extract.py``.
        ``make check-paths`` holds matched paths within 1 % and prints the wiring share of R_E
        (2.3 % and 2.4 % on ``ts_degenerated_pair_re100``). The finding itself showed on the

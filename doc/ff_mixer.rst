@@ -277,8 +277,8 @@ Path resistance
 Signoff's extraction carries no wire resistance, so none of the figures above sees it. The own
 extractor (``bout.extract.rc``) now reads the mixer: its cap_cmim by their plates, and its devices by
 the intent's map from the layout's names to the schematic's. ``make check-paths`` runs on its network
-of the layout with quad A's taps at its buses' centres (``build/extract/ff_mixer.json``) with the paths of
-the intent (ohm, P / N):
+of the layout with quad A's taps at its buses' centres (``build/extract/ff_mixer.json``, with the vias
+inside each device pin joined to the pin) with the paths of the intent (ohm, P / N):
 
 .. list-table::
    :header-rows: 1
@@ -295,12 +295,12 @@ the intent (ohm, P / N):
      - 0.58 %; 0.56 %
    * - C_A plate through R_EA (41.15) to quad A's emitters
      - CA1 to QA1 and QA2; CA5 to QA3 and QA4
-     - 53.31, 53.31
-     - 53.58, 53.30
+     - 53.28, 53.28
+     - 53.55, 53.26
      - 0.53 %
    * - C_B plate through R_EB (329.22) to quad B's emitters
      - CB1 to QB1 and QB2; CB2 to QB3 and QB4
-     - 348.06, 347.95
+     - 348.05, 347.94
      - 352.41, 352.78
      - 1.39 %, listed miss
    * - LO pin to its C_L plate
@@ -325,18 +325,18 @@ the intent (ohm, P / N):
      - 0.66 %, 0.68 %
    * - A's outermost and innermost tails to the quad
      - TA1 and TA13 to QA1; TA26 and TA14 to QA3
-     - 21.12, 30.63
-     - 21.42, 26.52
+     - 21.09, 30.60
+     - 21.39, 26.49
      - 1.4 %, 15.5 %, listed misses
    * - B's tails to the quad
      - TB1 to QB1; TB2 to QB3
-     - 13.74
-     - 12.94
+     - 13.73
+     - 12.93
      - 6.2 %, listed miss
    * - A's outermost tail emitters to the reference's
      - TA1, TA26 to QR
+     - 2.70
      - 2.71
-     - 2.72
      - 0.34 %
 
 Quad B's collectors reach the IF pins within 0.44 %. Eight groups spread over the 1 % limit and stand as

@@ -395,6 +395,7 @@ PATHS = (
 
 # the groups that spread over the path check's 1 %, each with its figure on the layout with quad A's
 # taps at its buses' centres (the tails' figures of quad A moved with them) and the reason as far as the layout shows it; each fails the check if it grows
+# the tails' figures grew by up to 0.018 points of spread once the extractor joined the vias inside a device pin to the pin
 _QUAD_ROW = ("in hbt_quad's row Q1 Q3 Q4 Q2 the axis maps each emitter node onto itself, P being the outer "
              "pair and N the inner, so the two nodes' emitter buses, taps and lines are not mirror images")
 _LO_LEFT = ("the LO enters at the left edge, BP on Metal2 and BN on Metal3 to both quads' left ends, and "
@@ -403,9 +404,9 @@ _TAIL = ("a tail's collector lead, in which the resistance sets only the headroo
          "images but for the crossing, and P's path ends on the quad's outer pair, N's on its inner")
 PATH_MISSES = [
     {"group": "r_eb", "spread": 0.01391, "reason": _QUAD_ROW},
-    {"group": "tail_a_outer", "spread": 0.01428, "reason": _TAIL},
-    {"group": "tail_a_inner", "spread": 0.15504, "reason": _TAIL},
-    {"group": "tail_b", "spread": 0.06169, "reason": _TAIL},
+    {"group": "tail_a_outer", "spread": 0.01430, "reason": _TAIL},
+    {"group": "tail_a_inner", "spread": 0.15522, "reason": _TAIL},
+    {"group": "tail_b", "spread": 0.06171, "reason": _TAIL},
     {"group": "bases_a_outer", "spread": 1.45148, "reason": _LO_LEFT},
     {"group": "bases_a_inner", "spread": 0.12027, "reason": _LO_LEFT},
     {"group": "bases_b_outer", "spread": 0.23707, "reason": _LO_LEFT},

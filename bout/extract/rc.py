@@ -302,6 +302,8 @@ def resistance_tech(stack, ids):
         # the extractor takes ohm times um2 and divides by each cut's drawn area
         cut.resistance = via.rpv * via.area
         tech.add_via(cut)
+    # net_network joins the pins and simplifies; inner nodes inside a pin must survive until then
+    tech.skip_simplify = True
     return tech
 
 
@@ -318,6 +320,7 @@ def net_network(connectivity, tech, ids, net, name, ports, dbu):
             vertex.setdefault(layer, []).append(db.Point(place.x, place.y))
             vertex_names.setdefault(layer, []).append(node_name)
     network = pex.RNetExtractor(dbu).extract(tech, geometry, vertex, polygon)
+    join_pins(network, polygon, dbu)
     # the extractor hands out its nodes in no fixed order, so inner nodes are numbered by layer and
     # place, and each resistor is written with its ends in name order, so that a rerun writes the same
     names, places, inner = {}, {}, []
@@ -341,6 +344,28 @@ def net_network(connectivity, tech, ids, net, name, ports, dbu):
     kept = {renamed.get(node, node) for node, _, _ in ports} | {node for a, b, _ in elements for node in (a, b)}
     places = {renamed.get(node, node): place for node, place in places.items() if renamed.get(node, node) in kept}
     return elements, places, renamed
+
+
+def join_pins(network, polygon, dbu):
+    """Join every node inside a polygon port to the port by a short, then simplify the network.
+
+    Square counting takes a polygon port at the centre of its box and counts squares from there
+    to each via under it, across the pin's own metal. A device pin is one terminal over its whole
+    box, so the vias and edges inside it are joined to the port instead. A Metal5 wire 4.77 um wide
+    read 0.167 ohm high at its rsil pad without this (doc/studies/wire_resistance_fd.rst).
+    """
+    ports = {}
+    for node in network.each_node():
+        if node.type() == pex.RNodeType.PolygonPort:
+            box = polygon[node.layer()][node.port_index()].bbox().to_dtype(dbu)
+            ports.setdefault(node.layer(), []).append((node, box))
+    for node in list(network.each_node()):
+        if node.type() == pex.RNodeType.PolygonPort:
+            continue
+        for port, box in ports.get(node.layer(), []):
+            if node.location().inside(box):
+                network.create_element(0.0, port, node)
+    network.simplify()
 
 
 def merge_shorts(elements, ports):

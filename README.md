@@ -60,7 +60,7 @@ form the two LO phases (LOP on Q1 and Q4, LON on Q2 and Q3). Every emitter is ta
 alike, and one strap from its centre runs to its pair's bus, the A bus under the emitters and the
 B bus over them. The B bus is narrower than the A bus (2 um) in the ratio of the two buses' runs
 from their centres, so that each port sees the same resistance to each of its devices (1.66 ohm
-against 1.65 ohm for Nx = 1, 1.26 ohm against 1.24 ohm for Nx = 4, in the own extraction).
+against 1.65 ohm for Nx = 1, 1.22 ohm against 1.21 ohm for Nx = 4, in the own extraction).
 
 | port | metal | net |
 |---|---|---|
@@ -229,9 +229,9 @@ limit fails, so the list stays true. The mixer's nine listed misses are in `doc/
 
 | cell | path | total (ohm) | wiring (ohm) |
 |---|---|---|---|
-| `ts_degenerated_pair_re100` | TAIL to Q1.E, Q2.E | 100.76, 100.87 | 2.26 (2.3 %), 2.36 (2.4 %) |
-| `ts_degenerated_pair_re200` | TAIL to Q1.E, Q2.E | 201.21, 201.32 | 2.26 (1.1 %), 2.36 (1.2 %) |
-| `ts_hbt_quad_nx4` | EA to Q1.E and Q2.E, EB to Q3.E and Q4.E | 1.255, 1.237 | all wiring |
+| `ts_degenerated_pair_re100` | TAIL to Q1.E, Q2.E | 100.75, 100.85 | 2.24 (2.3 %), 2.35 (2.4 %) |
+| `ts_degenerated_pair_re200` | TAIL to Q1.E, Q2.E | 201.20, 201.30 | 2.24 (1.1 %), 2.35 (1.2 %) |
+| `ts_hbt_quad_nx4` | EA to Q1.E and Q2.E, EB to Q3.E and Q4.E | 1.224, 1.206 | all wiring |
 
 `make check-rules` runs the own LU.b and wide-line spacing decks on every layout (`rules/README.md`).
 
@@ -264,8 +264,12 @@ Devices are matched to the schematic by name; where a block's layout names its d
 `bout/blocks/ff_mixer.py` writes it. A cap_cmim's top plate takes no wiring capacitance over its
 bottom plate, which is the device's own. The resistance is KLayout's own
 `klayout.pex.RNetExtractor`, square counting, with each metal at the ITF's RPSQ and each via at
-its RPV per cut, between the labels (points) and the device pins (polygons). Nodes joined by no
-resistance are merged, so a label inside a device pin leaves no resistor. The capacitance is
+its RPV per cut, between the labels (points) and the device pins (polygons). Square counting
+takes a device pin at the centre of its box, so every via and inner node inside a pin is joined to
+the pin before KLayout's network is simplified, and the pin is one terminal over its whole box.
+Nodes joined by no resistance are merged, so a label inside a device pin leaves no resistor. The
+corner square of a bend still reads 1.39 squares against 0.56 from a finite-difference solve
+(`doc/studies/wire_resistance_fd.rst`), a listed miss of `tests/test_wire_resistance.py`. The capacitance is
 `bout.extract.capacitance`, a 2.5-D model on the ITF stack: plate to the nearest metal below or the
 substrate, the Sakurai-Tamaru fringe of each edge (Cohn's fringe where metal lies both under and
 over the edge), and lateral coupling between facing shapes of two nets within 5 um. With nothing
@@ -281,8 +285,9 @@ with no label and no device pin, and a device that the schematic does not name.
 The mixer's network is written reduced (`--reduce`, which the Makefile passes for `ff_mixer`). Inner
 nodes of up to eight resistors are eliminated, fewest first, each by the star-mesh transform, which
 keeps the resistance between the nodes that remain. An eliminated node's capacitors go whole to the
-neighbour it is joined to most strongly, so no capacitance is lost. On the mixer this leaves 239
-nodes of 2749, 656 resistors of 5102 and 586 capacitors of 1484, and every path of `make
+neighbour it is joined to most strongly, so no capacitance is lost. On the mixer this leaves 240
+nodes of 2320, 649 resistors of 4223 and 577 capacitors of 1482 (239 of 2749, 656 of 5102 and 586
+of 1484 before the vias inside device pins were joined to them), and every path of `make
 check-paths` reads the same to 0.1 mohm as on the full network (a test holds them within 1 % and
 every pair of nets' capacitance within 1e-9). Among limits of 2 to 24 resistors, eight gave the
 fewest resistors and the shortest tone run: 30 ns of the tone bench at tt took 10.0 s of analysis
@@ -292,7 +297,7 @@ ngspice thread each, each on its own core of this machine).
 | wire | R hand (ohm) | R extracted (ohm) | C hand (fF) | C extracted (fF) | C Magic (fF) |
 |---|---|---|---|---|---|
 | `ts_wire_m1_l100` | 11.000 | 11.000 | 12.02 | 12.02 | 11.46 |
-| `ts_wire_m3_l300` | 18.825 | 18.897 | 29.27 | 29.26 | 27.81 |
+| `ts_wire_m3_l300` | 18.825 | 18.821 | 29.27 | 29.26 | 27.81 |
 
 Magic's figures come from `signoff extract` on a configuration without the `extracted` key, which
 keeps capacitance only.
@@ -334,6 +339,7 @@ report says that it is generated and by what.
 |---|---|---|
 | `studies/quad_im3_sign.py` | `doc/studies/quad_im3_sign.rst` | does one modified quad change the sign of its IM3 with R_E, bias or coupling capacitor |
 | `studies/line_coupling_fd.py` | `doc/studies/line_coupling_fd.rst` | how far Metal3 lines couple over the substrate, past a line between them and between planes, by a 2-D finite-difference solve against the own extractor, the method of images and the sidewall plate |
+| `studies/wire_resistance_fd.py` | `doc/studies/wire_resistance_fd.rst` | does the own extractor read plain wires with bends and via stacks right, by a 2-D finite-difference solve of the stacked sheets against the extractor and the hand rule (cases in `tests/cases/wires/`) |
 | `studies/tone_long_form.py` | `doc/studies/tone_long_form.rst` | do the tone bench's step and reltol hold against half the step and a tenth of the reltol on the extracted netlist, at tt, fast_cold and one mismatch sample |
 | `studies/tone_window.py` | `doc/studies/tone_window.rst` | how soon the tone bench's window can open, with and without the chokes' decay taken out, and what its floor sees of the solver's error and of a run that has not settled |
 | `studies/wiring_share.py` | `doc/studies/wiring_share.rst` | how much of the cancellation the layout's wiring capacitance takes, group by group, with each quad alone, on signoff's extraction of each layout it was run on and on the schematic |
