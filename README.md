@@ -286,13 +286,14 @@ The mixer's network is written reduced (`--reduce`, which the Makefile passes fo
 nodes of up to eight resistors are eliminated, fewest first, each by the star-mesh transform, which
 keeps the resistance between the nodes that remain. An eliminated node's capacitors go whole to the
 neighbour it is joined to most strongly, so no capacitance is lost. On the mixer this leaves 240
-nodes of 2320, 649 resistors of 4223 and 577 capacitors of 1482 (239 of 2749, 656 of 5102 and 586
-of 1484 before the vias inside device pins were joined to them), and every path of `make
+nodes of 2320, 649 resistors of 4223 and 593 capacitors of 1516, and every path of `make
 check-paths` reads the same to 0.1 mohm as on the full network (a test holds them within 1 % and
 every pair of nets' capacitance within 1e-9). Among limits of 2 to 24 resistors, eight gave the
-fewest resistors and the shortest tone run: 30 ns of the tone bench at tt took 10.0 s of analysis
-against 18.7 s with the network reduced to its ports alone and 6.1 s on signoff's extraction (one
-ngspice thread each, each on its own core of this machine).
+fewest resistors and the shortest tone run. 30 ns of the tone bench at tt take 9.8 s of analysis on
+the reduced network against 5.5 s on signoff's extraction (one ngspice thread each, each on its own
+core of this machine); a network reduced to its ports alone took 18.7 s, and merging the nodes
+joined by under 2 ohm would have matched signoff's time but takes ohms out of R_EA's 12 ohm of
+wiring.
 
 | wire | R hand (ohm) | R extracted (ohm) | C hand (fF) | C extracted (fF) | C Magic (fF) |
 |---|---|---|---|---|---|
