@@ -522,20 +522,23 @@ source and quad B.
 Corner crossings and supply
 ---------------------------
 
-The specification allows the corners to cross. ``studies/crossings.py`` ran the four benches once
-on the schematic netlist with Nx 10, 2 and 1 tails, before the layout, at slow and cold (wcs, -40 C), fast and hot (bcs, 85 C), and with the
-transistors and the resistors on opposite sides at -40 C and at 85 C, all at 1.2 V
-(``doc/studies/crossings.rst``). No row misses at any crossing. The least margins are the tails'
-V_CE at slow and cold (0.252 V against 0.19 V), the IIP3 at hbt_slow_res_fast at 85 C
-(17.4 dBm) and the gain at slow and cold (11.9 dB).
+The specification allows the corners to cross. ``studies/crossings.py`` runs the four benches once
+at slow and cold (wcs, -40 C), fast and hot (bcs, 85 C), and with the transistors and the resistors
+on opposite sides at -40 C and at 85 C, all at 1.2 V, on the schematic and on signoff's extraction of
+the drawn block (``doc/studies/crossings.rst``, run on the layout of 701d57a with the tone bench as
+it stands). No row misses at any crossing on either netlist. On the extracted netlist the least
+margins are the IIP3 at hbt_slow_res_fast at 85 C (12.52 dBm), the tails' V_CE at slow and cold
+(0.252 V against 0.19 V, as on the schematic), the gain at slow and cold (11.89 dB) and the return
+loss at 5.8 GHz at hbt_fast_res_slow at 85 C (12.91 dB). On the schematic the least IIP3 is 13.47
+dBm at hbt_fast_res_slow at -40 C; the study does not mark which schematic figures are bounds, and
+most are, as at the locked corners (Results).
 
 The V_B replica is fed from VCC, so V_B follows the supply and the tails lose headroom when it
-sags. The same study ran slow and cold again at 1.14 V and 1.08 V. Gain, IIP3, match and supply
-current move by less than 0.1 dB or 0.1 mA, but the tails' least V_CE falls to 0.202 V and 0.151 V.
-At this crossing, the worst for the tails' headroom, the block therefore holds every row down to
-5 % under 1.2 V, and at 10 % under it the tails reach their knee although the RF figures still
-hold. The other corners were not run at a low supply, and the crossings have not been run on the
-extracted netlist.
+sags. The same study ran slow and cold again on the schematic at 1.14 V and 1.08 V. Gain, IIP3,
+match and supply current move by less than 0.1 dB or 0.1 mA and IIP3 stays between 15.8 and 17.5
+dBm, but the tails' least V_CE falls to 0.202 V and 0.151 V. At this crossing, the worst for the tails' headroom,
+the block therefore holds every row down to 5 % under 1.2 V, and at 10 % under it the tails reach
+their knee although the RF figures still hold. The other corners were not run at a low supply.
 
 Quad polarity and operating point
 ---------------------------------
