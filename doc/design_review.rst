@@ -370,10 +370,15 @@ These cases were found on signoff's extraction of the drawn mixer.
        own extractor's network of the layout of 01850ab put 12.0 to 15.5 ohm of wiring between a C_A
        plate and quad A's emitters, 29 to 38 % of R_EA's 41.15 ohm, with quad A's N node 6.56 % over
        its P node, and 19 to 24 ohm on R_EB's 329 ohm paths (1.39 % apart). With quad A's buses
-       tapped at their centres, R_EA's paths carry 12.1 to 12.4 ohm of wiring, within 0.53 %.
+       tapped at their centres, R_EA's paths carry 12.1 to 12.4 ohm of wiring, within 0.53 %. On the
+       own R/C netlist of b50d349 every binding row is met at every corner and on the 40 samples, but
+       the gain is 9.11 dB at slow_hot against 11.26 dB on signoff's extraction: at tt R_EA's wiring
+       takes 1.8 dB and the RF pins' 0.6 dB.
      - high
      - ``make check-paths`` on the mixer, whose R_EB, base and tail groups over 1 % stand as listed
-       misses with their figures; quad A's emitter buses tapped at their centres; the mixer signed off on the own R/C netlist, and the wiring folded
-       into the hand analysis's R_E, in a later step.
-     - Open. ``doc/ff_mixer.rst``, Path resistance.
+       misses with their figures; quad A's emitter buses tapped at their centres; every row run on the
+       own netlist (``signoff run --only spec`` on a copy of the configuration). Signing off on the own
+       netlist waits for the C_A plates' edge fringe and for a cheaper run, and the wiring is not yet
+       folded into the hand analysis's R_E.
+     - Open. ``doc/ff_mixer.rst``, Path resistance and Own R/C netlist.
 

@@ -361,16 +361,95 @@ Two findings matter for the design. The wiring between a C_A plate and quad A's 
 12.4 ohm to R_EA's 41.15 ohm, 30 %, and 19 to 24 ohm to R_EB's 329 ohm, 6 to 7 %; the
 cancellation was sized on the schematic's R_EA and R_EB alone. And the outermost tail units' emitters
 sit 2.7 ohm of ground wiring from the reference's; what that moves their current by depends on the
-currents in the ground rail, which has not been computed. These are figures of the own extractor, whose resistance near wide via stacks is not yet checked
-against a second method; the own netlist with them is not yet signed off.
+currents in the ground rail, which has not been computed. These are figures of the own extractor.
+Its resistance of straight wires with via stacks agrees within 0.01 % with a finite-difference solve
+(``doc/studies/wire_resistance_fd.rst``), but a right-angle bend reads 1.39 squares against the
+solve's 0.56, so a path with bends reads a little high.
+
+Own R/C netlist
+---------------
+
+The own extractor's netlist of the block (``build/extract/ff_mixer.spice``, reduced) carries the
+wiring's resistance beside its capacitance, which signoff's extraction lacks. Every binding row was
+run on it at every locked corner and on the 40 samples, with ``signoff run --only spec`` on a copy
+of ``signoff/mixer.toml`` that differs only by ``extracted = "build/extract/ff_mixer.spice"`` (kept
+under ``build/``, never committed), on the tree of b50d349. signoff's pex check accepts the netlist
+(907 fF of wiring in a first run). Every row is met:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row (limit)
+     - own netlist, least to greatest
+     - signoff's extraction (Results)
+   * - supply (mA) (at most 7)
+     - 5.77 to 6.12
+     - 5.68 to 5.99
+   * - gain 2.4 GHz (dB) (at least 8)
+     - 9.11 to 10.97
+     - 11.26 to 13.59
+   * - flatness (dB) (at most 3)
+     - 0.003 to 0.036
+     - 0.002 to 0.028
+   * - IIP3 (dBm) (at least 5)
+     - 14.54 to 16.45
+     - 13.24 to 14.78
+   * - return loss 2.4 GHz (dB) (at least 10)
+     - 13.93 to 17.57
+     - 17.38 to 18.63
+   * - return loss 5.8 GHz (dB) (at least 10)
+     - 11.72 to 14.01
+     - 12.54 to 13.57
+   * - yield over 40 samples (at least 0.8)
+     - 1.0
+     - 1.0
+   * - level spread (dB) (at most 1)
+     - 0.004 to 0.018
+     - 0.024 to 0.060
+   * - IREF pin (V) (at most 1.0)
+     - 0.77 to 0.87
+     - 0.77 to 0.87
+   * - tail V_CE (V) (at least 0.19)
+     - 0.271 to 0.325
+     - 0.273 to 0.328
+   * - switch V_BC (V) (at most 0.6)
+     - 0.088 to 0.133
+     - 0.077 to 0.122
+   * - device V_CE (V) (at most 1.4)
+     - 0.92 to 0.98
+     - 0.90 to 0.96
+
+The stretch rows on the own netlist: the samples' IIP3 is 12.91 dBm at least (seed 17), 15.32 dBm on
+average and 10.61 dBm at the mean less three sigma; IIP2 is 39.19 dBm at least, under 40 dBm in two
+samples; the DSB noise figure is 15.66 dB.
+
+The resistance costs gain and return loss. At tt the gain reads 10.03 dB on the own netlist against
+12.40 dB on signoff's extraction of the same layout. With the own netlist's wiring resistors scaled
+to 1e-4 of their value, one group of nets at a time (``signoff sim ... gain --corner tt``, outside
+CI), the gain reads 12.40 dB with every resistor so scaled, 11.80 dB with those of R_EA's nets (eap,
+ean, xap, xan), 10.61 dB with the RF pins' and 10.00 to 10.04 dB with the LO path's, the IF pins' or
+GND, VCC and IREF. So quad A's wiring of about 12 ohm in series with R_EA's 41.15 ohm takes 1.8 dB and
+the RF pins' 4.4 ohm take 0.6 dB; the gain row at slow_hot keeps 1.1 dB of margin. IIP3 reads 1 to 2
+dB higher than on signoff's extraction, from the added degeneration and from less capacitance.
+
+Signoff stays on its own extraction for now, for two reasons. The own netlist costs more than the
+two-core budget holds: in the run above (four cores, while a ``.ci/run`` held two others) its ngspice
+runs took 104.3 CPU-minutes against about 45 on signoff's netlist, 90 CPU-seconds per tone level at a
+corner and 98 on a sample against the budget's 55, and 947 CPU-seconds of noise; 30 ns of the tone
+bench take 9.8 s against 5.5 s (README, Extraction). And the own extractor puts 9.8 fF on each RF pin
+against 53.2 fF in signoff's extraction, 29 fF of which go to GND: it takes the C_A top plate's
+TopMetal1 out over the bottom plate, and with it the fringe of the plate's edges, which the kit's
+model leaves to the extraction (``capacitors_mod.lib``: "top/bottom plate parasitic capacitance is
+included by parasiticC extraction"). Until the plate's edges are extracted, the own netlist is not
+the conservative one for the RF input.
 
 Results
 -------
 
 ``signoff run signoff/mixer.toml`` meets every binding row and every project row on the extracted
 netlist at every corner. The figures come from the mixer's signoff run in the two-core ``.ci/run`` of
-commit 01850ab. The schematic's figures beside them come from ``signoff sim signoff/mixer.toml tone
-gain match dc noise --schematic`` on commit 4ff04e1, whose schematic and benches are those of 01850ab.
+commit b50d349. The schematic's figures beside them come from ``signoff sim signoff/mixer.toml tone
+gain match dc noise --schematic`` on commit 4ff04e1, whose schematic and benches are those of b50d349.
 
 .. list-table::
    :header-rows: 1
@@ -388,11 +467,11 @@ gain match dc noise --schematic`` on commit 4ff04e1, whose schematic and benches
      - 11.33 to 13.65
      - -0.07
    * - flatness (dB) (at most 3)
-     - 0.002 to 0.027
+     - 0.002 to 0.028
      - 0.003 to 0.032
-     - -0.005
+     - -0.004
    * - IIP3 (dBm) (at least 5)
-     - 13.26 to 14.80
+     - 13.24 to 14.78
      - 14.48 to 18.30, each a bound
      - -1.2 against the bound
    * - return loss 2.4 GHz (dB) (at least 10)
@@ -408,9 +487,9 @@ gain match dc noise --schematic`` on commit 4ff04e1, whose schematic and benches
      - 1.0
      -
    * - level spread (dB) (at most 1)
-     - 0.024 to 0.049
+     - 0.024 to 0.060
      - 0.00, both levels bounds
-     - +0.05
+     - +0.06
    * - IREF pin (V) (at most 1.0)
      - 0.77 to 0.87
      - 0.77 to 0.87
@@ -428,16 +507,17 @@ gain match dc noise --schematic`` on commit 4ff04e1, whose schematic and benches
      - 0.89 to 0.95
      - +0.01
 
-The stretch rows of the same run: the 40 samples' IIP3 is 11.13 dBm at least (seed 34), 13.66 dBm on
-average and 9.42 dBm at the mean less three sigma (15.51, 17.94 and 13.65 dBm on the schematic, most
-of its samples bounds); IIP2 is 36.48 dBm at least (seed 29), under the 40 dBm stretch row in three
+The stretch rows of the same run: the 40 samples' IIP3 is 11.12 dBm at least (seed 34), 13.65 dBm on
+average and 9.41 dBm at the mean less three sigma (15.51, 17.94 and 13.65 dBm on the schematic, most
+of its samples bounds); IIP2 is 36.47 dBm at least (seed 29), under the 40 dBm stretch row in three
 samples, as on the schematic (39.33 dBm at least, three under 40); the DSB noise figure is 15.61 dB
 at tt (14.88 dB on the schematic); and the layout's bounding box is 104 123 um2 against the 0.14 mm2
 row. The IIP3 stretch and IIP2 rows are printed as missed where they miss and gate nothing.
 
 Against the layout of f6932b6, whose figures this table held before, the rework of c807e2e and
 01850ab moved the extracted IIP3 from 12.11 to 13.61 dBm up to 13.26 to 14.80 dBm, and the worst
-return loss at 5.8 GHz from 12.03 to 12.54 dB.
+return loss at 5.8 GHz from 12.03 to 12.54 dB. The centre taps of 701d57a change the resistance,
+which signoff's extraction does not hold, and moved its figures by 0.02 dB at most.
 
 On the schematic every corner's IIP3 is a bound, because the schematic's null puts the IM3 at
 -37 and -40 dBm within 20 dB of the bench's floor at reltol = 1e-5 (15 dB over it at tt, and 7 dB under it at
@@ -468,19 +548,19 @@ distribution of the same runs.
    :header-rows: 1
 
    * - 40 samples at tt
-     - extracted (01850ab)
+     - extracted (b50d349)
      - schematic (4ff04e1)
      - schematic with Nx 10, 2 and 1 tails (5c6f502)
    * - least IIP3 (dBm)
-     - 11.13 (seed 34)
+     - 11.12 (seed 34)
      - 15.51 (seed 14), a bound
      - 12.90 (seed 30)
    * - mean IIP3 (dBm)
-     - 13.66
+     - 13.65
      - 17.94
      - 18.86
    * - mean less three sigma (dBm)
-     - 9.42
+     - 9.41
      - 13.65
      - 11.43
    * - yield (IIP3 of 0 dBm or more)
@@ -488,7 +568,7 @@ distribution of the same runs.
      - 1.0
      - 1.0
    * - least IIP2 (dBm), stretch row at least 40
-     - 36.48, three samples under 40
+     - 36.47, three samples under 40
      - 39.33, three under 40
      - 36.3, five under 40
 
@@ -514,7 +594,7 @@ Noise
 -----
 
 The noise bench (``doc/mixer_noise.rst``) gives a DSB noise figure of 15.61 dB at tt on the extracted
-netlist of 01850ab (two-core ``.ci/run``) and 14.88 dB on the schematic, under the 18 dB stretch row. ``studies/noise_contributors.py``
+netlist of b50d349 (two-core ``.ci/run``) and 14.88 dB on the schematic, under the 18 dB stretch row. ``studies/noise_contributors.py``
 (``doc/studies/noise_contributors.rst``, on the schematic with Nx 10, 2 and 1 tails) put 74 % of the
 IF output noise on the tail devices, 18 % on quad A, 9 % on R_E and about 3 % each on the loads, the
 source and quad B.
@@ -691,8 +771,8 @@ layout faults patch the generator alone.
      - drc
      - caught by Sal.e
 
-The figures come from the planted runs of the two-core ``.ci/run`` of commit 01850ab, whose IIP3
-runs take the lower tone level alone. The signoff run of commit 8087df9 (layout of c807e2e) failed
+The figures come from the planted runs of the two-core ``.ci/run`` of commit b50d349, whose IIP3
+runs take the lower tone level alone; those of 01850ab read the same to 0.01 dB. The signoff run of commit 8087df9 (layout of c807e2e) failed
 two of these: the bias-swap patch no longer applied to the generator, and with two R_EA units a side
 the R_E row ended inside quad A's emitter lines, which then missed their bands, so the planted
 layout left R_EA's units floating and the gain bench found no operating point at two corners. In
@@ -700,7 +780,10 @@ layout left R_EA's units floating and the gain bench found no operating point at
 and finds R_EA on quad A's emitter nodes), the patch is remade, and signoff extracts both planted
 layouts clean against their schematics. Doubling R_EA lowers
 IIP3 by about 3 dB on the extracted layout (12 dB on the schematic) and
-leaves it over the +5 dBm row, so the degeneration fault cannot fail this design on IIP3. It stands in
+leaves it over the +5 dBm row, so the degeneration fault cannot fail this design on IIP3. Doubling
+R_EB instead leaves 11.14 to 12.16 dBm (``doc/studies/degeneration_faults.rst``, signoff's extraction
+of 701d57a with each R_E unit repeated in series, both levels), and the same study's R_EA doubled
+reads 9.09 dBm at fast_cold against the planted run's 9.00. The fault stands in
 ``signoff/pending`` and the design is not changed to catch it. The same patch costs about 5 dB of gain
 and fails the gain row (review case B4).
 
