@@ -93,9 +93,11 @@ fix. A row marked open names the step of the plan that will cover it.
        ``.spiceinit`` the project writes ends in ``set num_threads=1`` (``bout.spice``), which
        ``tests/test_spice.py`` reads back from a run. Every mixer bench prints the CPU of its
        ngspice process (``cpu_s``), and ``studies/cpu_count.py`` sums them by kind of run. The
-       two-core ``.ci/run`` of commit ee4be41 on a clean clone with an empty HOME (``taskset -c
-       0,1``) ended green in 29.9 minutes; its ngspice runs took 45.0 CPU-minutes, a tone level 40
-       CPU-seconds on the extracted netlist (``doc/ff_mixer.rst``, CPU count).
+       two-core ``.ci/run`` of commit 1d627b8 on a clean clone with an empty HOME (``taskset -c
+       0,1``) ended green in 37.3 minutes; its ngspice runs took 57.6 CPU-minutes, a tone level 51
+       CPU-seconds on signoff's extraction (ee4be41: 29.9 minutes, 40 CPU-seconds). On the own
+       R/C netlist a level takes 90 to 98 CPU-seconds, over the budget (``doc/ff_mixer.rst``, CPU
+       count and Own R/C netlist).
    * - R7
      - The planted IIP3 faults might not fail the row. Doubling R_EA can move quad A toward its
        own null, and with equal currents the bias swap changes nothing.

@@ -856,12 +856,14 @@ two levels read third-order products (12.95 and 13.15 dBm at tt).
 CPU count
 ---------
 
-One ``.ci/run`` of commit ee4be41 on a clean clone with an empty HOME, held to two cores
-(``taskset -c 0,1``), ended green in 29.9 minutes, against the 60 minutes that CI must keep on two
-cores and the 50 that leave room for the own R/C netlist. ``make test`` starts the mixer's signoff
-run once the layout is drawn, beside the chain of drawing, pytest (5.6 minutes), the own checks and
-the primitives' signoff run (3.3 CPU-minutes). The mixer's run used 46.1 CPU-minutes in 29.5 minutes.
-The CPU of each ngspice process, summed by kind of run by ``studies/cpu_count.py``:
+One ``.ci/run`` of commit 1d627b8 on a clean clone with an empty HOME, held to two cores
+(``taskset -c 0,1``) on a machine otherwise idle, ended green in 37.3 minutes, against the 60 minutes
+that CI must keep on two cores and the 50 that leave room for the own R/C netlist. ``make test``
+starts the mixer's signoff run once the layout is drawn, beside the chain of drawing, pytest (916
+tests, 9.6 minutes), the own checks and the primitives' signoff run (2.9 CPU-minutes). The mixer's
+run used 59.7 CPU-minutes in 36.8 minutes. The same commit's ``.ci/run`` on all eight cores of this
+machine ended green in 14.3 minutes. The CPU of each ngspice process in the two-core run, summed by
+kind of run by ``studies/cpu_count.py``:
 
 .. list-table::
    :header-rows: 1
@@ -872,38 +874,43 @@ The CPU of each ngspice process, summed by kind of run by ``studies/cpu_count.py
      - CPU total (min)
    * - tone, LO-alone run and two levels, corners
      - 5
-     - 73
-     - 6.1
+     - 98
+     - 8.2
    * - tone, LO-alone run and the lower level, mismatch samples
      - 40
-     - 40
-     - 26.8
+     - 51
+     - 34.3
    * - tone, LO-alone run and the lower level, under the two IIP3 faults
      - 10
-     - 40
-     - 6.7
+     - 48
+     - 8.0
    * - gain, match and dc at the corners
      - 15
-     - 6
-     - 1.6
+     - 9
+     - 2.2
    * - gain under the degeneration fault
      - 5
-     - 15
-     - 1.2
+     - 18
+     - 1.5
    * - noise at tt
      - 1
-     - 153
-     - 2.5
+     - 209
+     - 3.5
    * - all ngspice runs
      - 76
      -
-     - 45.0
+     - 57.6
 
-A tone level takes 40 CPU-seconds, under the 55 of the plan's budget. The same CI of commit 7f02188
-took 49.6 minutes on the machine of the earlier runs, with 57 to 65 CPU-seconds a level. The counts
-and benches of the two runs differ only in the gain and dc benches' window, which now opens after
-40 ns rather than 80 ns (the gain moved by under 0.005 dB and the dc voltages by 3.3 mV at most), so
-most of the difference is the machine's. The tone bench's window and levels are those of Tone bench.
+A tone level takes 51 CPU-seconds, under the 55 of the plan's budget. The same CI of commit ee4be41,
+on the layout before its rework, took 29.9 minutes, its ngspice runs 45.0 CPU-minutes and a level 40
+CPU-seconds, and pytest 5.6 minutes; the CI of b50d349, held to two cores while other ngspice runs
+shared the machine, took 42.4 minutes and 57 CPU-seconds a level. The own R/C netlist (Own R/C
+netlist) takes 90 to 98 CPU-seconds a level, which the budget does not hold.
+
+The CI of commit 7f02188 took 49.6 minutes on the machine of the earlier runs, with 57 to 65
+CPU-seconds a level. It differed from ee4be41 only in the gain and dc benches' window, which now
+opens after 40 ns rather than 80 ns (the gain moved by under 0.005 dB and the dc voltages by 3.3 mV
+at most), so most of that difference was the machine's. The tone bench's window and levels are those of Tone bench.
 
 ``studies/tone_profile.py`` (``doc/studies/tone_profile.rst``) times one level at tt on signoff's
 extraction with one group of elements removed or replaced, each netlist three times on one core
