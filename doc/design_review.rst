@@ -72,8 +72,12 @@ fix. A row marked open names the step of the plan that will cover it.
        ``make check-paths`` holds matched paths within 1 % and prints the wiring share of R_E
        (2.3 % and 2.4 % on ``ts_degenerated_pair_re100``). The finding itself showed on the
        primitives: single vias at each resistor end gave 30 % of wiring on R_E, and the quad's A
-       bus 0.52 and 1.34 mV of offset (Nx = 1 and 4), both mended in the layout. The mixer's own paths come with its
-       layout (release 0.2).
+       bus 0.52 and 1.34 mV of offset (Nx = 1 and 4), both mended in the layout. On the mixer
+       ``make check-paths`` runs in CI (quad A's R_EA paths within 0.53 %, eight groups listed as
+       misses), and every binding row was run on its own reduced R/C netlist of b50d349 and met;
+       the gain there is 9.11 dB at worst against 11.26 dB on signoff's extraction, the wiring in
+       series with R_EA taking 1.8 dB at tt. The mixer itself is still signed off on signoff's
+       extraction (``doc/ff_mixer.rst``, Own R/C netlist).
    * - R5
      - A 100 uH choke with 470 ohm (213 ns) outlasted the 200 ns FFT window, so the settling of
        the IF DC split leaked into every bin.
