@@ -394,8 +394,9 @@ PATHS = (
 )
 
 # the groups that spread over the path check's 1 %, each with its figure on the layout with quad A's
-# taps at its buses' centres (the tails' figures of quad A moved with them) and the reason as far as the layout shows it; each fails the check if it grows
-# the tails' figures grew by up to 0.018 points of spread once the extractor joined the vias inside a device pin to the pin
+# taps at its buses' centres and the reason as far as the layout shows it; each fails the check if it
+# grows. The tails' figures moved with quad A's taps, and grew by up to 0.018 points of spread once
+# the extractor joined the vias inside a device pin to the pin.
 _QUAD_ROW = ("in hbt_quad's row Q1 Q3 Q4 Q2 the axis maps each emitter node onto itself, P being the outer "
              "pair and N the inner, so the two nodes' emitter buses, taps and lines are not mirror images")
 _LO_LEFT = ("the LO enters at the left edge, BP on Metal2 and BN on Metal3 to both quads' left ends, and "

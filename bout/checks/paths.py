@@ -338,7 +338,8 @@ def path_report(network, paths, misses=None):
         lines.append(f"{cell}: path {result['name']} {result['from']} to {result['to']}: total "
                      f"{result['total']:.4f} ohm, devices {result['devices']:.4f} ohm, wiring "
                      f"{result['wiring']:.4f} ohm, {share}")
-    for group, entry in group_spreads(results).items():
+    spreads = group_spreads(results)
+    for group, entry in spreads.items():
         members = entry["paths"]
         if len(members) == 1:
             lines.append(f"{cell}: group {group}: one path ({members[0]['name']}), nothing to match")
@@ -360,7 +361,7 @@ def path_report(network, paths, misses=None):
         else:
             findings.append(f"{over}, more than the listed miss's {miss['spread'] * 100:.3f} %")
     for group in listed:
-        if len(group_spreads(results)[group]["paths"]) == 1:
+        if len(spreads[group]["paths"]) == 1:
             findings.append(f"{cell}: group {group} is listed as a miss but has one path")
     return lines, findings
 

@@ -405,6 +405,9 @@ def reduce_network(nodes, wires, capacitors, max_degree=MAX_DEGREE):
     simulator's matrix would fill. Returns (nodes, wires, capacitors).
     """
     net_of = {name: node["net"] for name, node in nodes.items()}
+    by_net = {}
+    for name, net in net_of.items():
+        by_net.setdefault(net, []).append(name)
     links = {name: {} for name in nodes}
     for a, b, ohm in wires:
         if a not in net_of or b not in net_of:
@@ -426,8 +429,7 @@ def reduce_network(nodes, wires, capacitors, max_degree=MAX_DEGREE):
         coupled[b][a] = coupled[b].get(a, 0.0) + farad
 
     # every net must reach a port, or its inner nodes would be left floating
-    for net in sorted(set(net_of.values())):
-        members = [name for name in nodes if net_of[name] == net]
+    for net, members in sorted(by_net.items()):
         ports = [name for name in members if not INNER.search(name)]
         if not ports:
             raise ExtractError(f"net {net} has inner nodes and no port")
@@ -624,7 +626,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/extract")
     parser.add_argument("--itf", help="ITF file (default: the kit's typical stack)")
     parser.add_argument("--reduce", action="store_true",
-                        help="each net's resistors reduced to its ports (reduce_network)")
+                        help="inner nodes of up to MAX_DEGREE resistors eliminated (reduce_network)")
     arguments = parser.parse_args(argv)
     try:
         stack = kit.read_itf(arguments.itf) if arguments.itf else kit.read_itf()
