@@ -25,7 +25,7 @@ def test_the_committed_cases_are_the_listed_ones():
                                                 "m2_narrow"]
 
 
-# the solver by hand
+# the solver against hand calculations
 
 @pytest.mark.parametrize("squares", [1, 10])
 def test_a_strip_solves_to_its_squares(squares):
