@@ -16,13 +16,15 @@ contains npn13G2, rppd and cap_cmim only.
    * - VCC, GND
      - 1.2 V supply and ground
    * - RFP, RFN
-     - RF input, AC-coupled on chip
+     - RF input, AC-coupled on chip. Near the input 1 dB compression point the IF swing takes the
+       switches' V_CE over the npn13G2's 1.6 V rating, so the input must stay well under it.
    * - LOP, LON
      - LO input, AC-coupled on chip, -11.1 dBm available per side from 50 ohm (-8.1 dBm from the
        100 ohm differential source as a whole) for 0.166 V peak per side at the switch bases
    * - IFP, IFN
-     - IF outputs at the joined collectors, which need a DC path to VCC outside the block (2.7 to
-       3.0 mA each)
+     - IF outputs at the joined collectors. Each needs a DC feed from VCC that drops almost nothing
+       at its 2.7 to 3.0 mA, such as a bias-tee choke beside the 470 ohm load. A 470 ohm load as the
+       only DC path would drop more than the supply, and the block does not work.
    * - IREF
      - 0.21 mA into the tail mirror's reference, at 0.77 to 0.87 V over the corners
 
@@ -415,7 +417,7 @@ under ``build/``, never committed), on the tree of b50d349. signoff's pex check 
    * - switch V_BC (V) (at most 0.6)
      - 0.088 to 0.133
      - 0.077 to 0.122
-   * - device V_CE (V) (at most 1.4)
+   * - device V_CE, LO alone (V) (at most 1.4)
      - 0.92 to 0.98
      - 0.90 to 0.96
 
@@ -502,7 +504,7 @@ gain match dc noise --schematic`` on commit 4ff04e1, whose schematic and benches
      - 0.077 to 0.122
      - 0.078 to 0.123
      - 0.00
-   * - device V_CE (V) (at most 1.4)
+   * - device V_CE, LO alone (V) (at most 1.4)
      - 0.90 to 0.96
      - 0.89 to 0.95
      - +0.01
